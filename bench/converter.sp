@@ -1,0 +1,50 @@
+* bodrail converter bench, filled in by scripts/converter.py
+
+* supply, board wiring and input capacitors
+vin vsrc 0 {vdd}
+rsrc vsrc vbus 20m
+cin vbus cinr 10u ic={vdd}
+rcin cinr cinl 5m
+lcin cinl 0 0.5n
+vipv vbus pvin 0
+ravf vbus avf 4.7
+cavf avf 0 1u ic={vdd}
+via avf avin 0
+
+* grounds joined at the board
+rpg pgnd 0 5m
+rag agnd 0 1m
+
+* reference and trim pins
+vvr vrs 0 {0.6 + 0}
+rvr vrs vref 1k
+cvr vref 0 10p ic=0.6
+vt0 t0 0 {vdd * @B0@}
+rt0 t0 ftrim0 10k
+vt1 t1 0 {vdd * @B1@}
+rt1 t1 ftrim1 10k
+vt2 t2 0 {vdd * @B2@}
+rt2 t2 ftrim2 10k
+
+xdut pvin avin pgnd agnd sw fb vref ftrim0 ftrim1 ftrim2 bodrail
+
+* output filter, sense trace and load
+vil sw swl 0
+lout swl lx 1u ic=@IL0@
+rdcr lx vout 50m
+cout vout co 2.2u ic=@VOUT0@
+resr co 0 10m
+rfb vout fb 0.2
+vld vout ld 0
+iload ld 0 pwl(@LOAD@)
+
+.ic @IC@
+
+.control
+save v(vout) v(sw) v(pvin) v(avin) v(pgnd) i(vipv) i(via) i(vil) i(vld) v(xdut.vc) v(xdut.gp) v(xdut.gn) v(xdut.ramp)
+tran @STEP@ @STOP@ 0 @MAXSTEP@
+set wr_singlescale
+set wr_vecnames
+option numdgt=8
+wrdata @WAVES@ v(vout) v(sw) v(pvin) v(avin) v(pgnd) i(vipv) i(via) i(vil) i(vld) v(xdut.vc) v(xdut.gp) v(xdut.gn) v(xdut.ramp)
+.endc

@@ -1,0 +1,72 @@
+ota_fc open-loop gain, transconductance and output range
+
+* supplies
+va avin 0 {vdd}
+vr vref 0 {0.6 + 0}
+
+* bias current, a bench source standing in for bias_beta
+ii ib 0 10u
+
+* amplifier under test
+* The output is buffered and fed back through a 1e6 s low-pass, so the bias
+* point is closed at DC and the loop is open at every frequency of interest.
+* vshift places the output at vref + vshift.
+xd avin 0 inp inn out ib ota_fc
+vin inp vref dc 0 ac 1
+eb outb 0 out 0 1
+vshift outb outs 0.15
+rf outs inn 1meg
+cf inn 0 1
+cl out 0 1p
+
+* copy with its output held, for the short-circuit transconductance
+ii2 ib2 0 10u
+va2 avin2 0 {vdd}
+xg avin2 0 inp2 vref out2 ib2 ota_fc
+vin2 inp2 vref dc 0 ac 1
+vhold out2 0 0.75
+
+.control
+save all
+op
+let ifc_ua = -i(va)*1e6
+let count = floor((v(avin) - 0.6 - 0.4 + 0.45)/0.025)
+set count = "$&count"
+print ifc_ua
+
+ac dec 20 1 1g
+let gain = vdb(out)
+let gain_db = gain[0]
+meas ac ugf when vdb(out)=0
+let ugf_mhz = ugf/1e6
+let gm = mag(i(vhold))
+let gm_us = gm[0]*1e6
+let rout_mohm = 10^(gain_db/20)/gm[0]/1e6
+print gain_db gm_us rout_mohm ugf_mhz
+
+* output range where the gain stays at 60 dB or more
+set shift = -0.45
+set vmin = 10
+set vmax = 0
+repeat $count
+  alter vshift dc = $shift
+  ac lin 1 1 1
+  let g1 = vdb(out)
+  if g1 >= 60
+    let level = 0.6 + $shift
+    if level < $vmin
+      set vmin = "$&level"
+    end
+    if level > $vmax
+      set vmax = "$&level"
+    end
+  end
+  let next = $shift + 0.025
+  set shift = "$&next"
+  destroy
+end
+let vout_min_v = $vmin
+let vout_max_v = $vmax
+print vout_min_v vout_max_v
+.endc
+.end

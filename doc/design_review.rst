@@ -1,0 +1,114 @@
+Design review
+=============
+
+The plan was reviewed before any circuit existed, by reading and hand arithmetic only, so the numbers in the first column are estimates. Each fix below is in the plan and in the first cut of the circuit. The last column says which bench or row covers the case, and whether that bench exists now.
+
+First reading
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The 40 to 125 mA step starts in DCM, where the duty is 0.13 to 0.16 below the CCM duty at 125 mA. With a 200 kHz crossover the linear loop sags about 100 mV against 60 mV.
+     - high
+     - droop adds charge to vc on a fast undershoot against a slow copy of fb, until vc has made the jump.
+     - step_deviation and step_recovery (load_step bench, exists) at every corner; the model's step figure (later).
+   * - 2
+     - Type-III zeros at the 107 kHz resonance leave 41 deg of phase margin at tt and 27 deg at fast_cold, where both passives are 10% low and the zeros move 23% up.
+     - high
+     - Zeros near 0.55 of the resonance, poles near 1 and 2 MHz, top resistor near 250 kOhm, the model fed with ota_fc's measured Gm and output resistance.
+     - loop_phase_margin (model bench, later); ota_fc_ac bench (exists) gives Gm and output resistance.
+   * - 3
+     - At 10 mA the DCM loop crosses near 20 kHz, below the zeros, with about 25 deg of margin.
+     - medium
+     - The model reports the margin at 10, 40, 100 and 125 mA; the first zero may be split off for the DCM loop.
+     - The model's margin figures (later); light_load settle check (exists).
+   * - 4
+     - NMOS-input comparators see vc between 0.55 and 0.9 V, below their common-mode floor, so pwm_comp starves at light load.
+     - high
+     - Every OTA has a PMOS input pair, which also matches the PMOS reference.
+     - pwm_comp bench at 0.55 and 0.9 V, slow_cold (exists).
+   * - 5
+     - The clock sets pwm_latch while pwm_comp still holds reset (a 0.3 to 2 ns race), and the same clock turns the NMOS on with no current in DCM, giving 12 to 24 mA of reverse current.
+     - high
+     - pwm_latch is set on the clock's falling edge with its reset blanked for 12 ns. zc_latch is reset by the sensed PMOS turn-on, so the NMOS only follows a PMOS pulse.
+     - reverse_current (light_load bench, exists) at every corner; min_on_ns in the pwm_comp bench (exists).
+   * - 6
+     - The zcd sits tripped while sw is at VIN and needs about 3.5 ns to recover, longer than the 1 ns dead time at fast, so a stale trip turns the NMOS off at once and efficiency at fast_cold falls to about 63%.
+     - high
+     - The zcd is always biased, and its set of zc_latch is blanked for 12 ns after NMOS turn-on.
+     - efficiency (convert bench, exists) at fast_cold.
+   * - 7
+     - A plain pair with about 40 dB of gain needs 8 to 30 mV of overdrive, which a 0.17 mV/ns sense ramp gives only after 50 ns, so the reverse peak reaches about 57 mA at fast_cold. A trip set in volts moves with the NMOS on-resistance.
+     - high
+     - Inputs level-shifted, trip from a bias current through a scaled replica of the power NMOS, a gain stage at the inverter threshold, and a 30 ns budget from zero crossing to NMOS off.
+     - zcd bench with a ramp input at fast_cold and slow_hot (exists); reverse_current.
+   * - 8
+     - With no DC feedback around the integrator at the start, vc rails and the inductor sees a DC short, and a failed operating point silently turns into a transient one. Before the reference is up nothing holds the switches off.
+     - high
+     - por holds both switches off until bias_ok and the clock are present. Converter benches start with uic at an averaged operating point, fail on an operating-point fallback and check settling before they measure.
+     - startup bench (exists); the settle figures printed by each converter bench.
+   * - 9
+     - A 4-step trim spans 1.35:1 where the corners need 1.49:1, leaving fast_cold 2% from the frequency limit.
+     - medium
+     - 3-bit trim of the integrator capacitor, 4.0 MHz at code 4, found by bisection at 27 C and 3.3 V.
+     - switching_frequency (convert bench, exists) at every corner.
+   * - 10
+     - gm R of a beta multiplier moves with inversion level, so matching the integrator pair to the reference copies the drift instead of cancelling it (290 to 460 ppm/C at moderate inversion).
+     - medium
+     - Reference and integrator pair in strong inversion (inversion coefficient 30 to 100). The 150 ppm/C stretch waits until the binding rows stand.
+     - gm_drift (bench exists) at tt, slow_hot and fast_cold; on the extracted core later.
+   * - 11
+     - About 28 converter runs at 3 to 8.5 minutes each leave CI with no margin.
+     - medium
+     - Every converter run starts at its averaged operating point; convert and light_load simulate 30 us and load_step 45 us.
+     - CPU times in the README; run times in the signoff logs.
+   * - 12
+     - The hv devices are rated 3.3 V VDS. At 3.6 V the off PMOS sees 4.3 to 4.45 V during dead time, and a DCM turn-off rings sw into the PMOS body diode.
+     - medium
+     - convert and light_load print the largest VDS, VGS and VGD of the power devices and their final drivers.
+     - Stress figures of convert and light_load (exist) at fast_cold; the datasheet (later).
+
+Cases worked that held: the maximum duty at slow_hot, 3.0 V and 125 mA (vc near 1.0 V, inside the ramp), the minimum on-time at fast_cold, 3.6 V and 10 mA (25 to 26 ns needed), efficiency (about 84% at slow_hot), controller current, Vout accuracy with divider legs of 460 um2 or more, and the capacitor area.
+
+Second reading
+--------------
+
+A second reading of the plan, also without simulation, raised four more cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - After a release from 125 to 40 mA, Vout falls back at up to 18 mV/us while still above 1.2 V. fb then lies below its own slow copy by more than the step, so droop trips and pushes vc towards the CCM duty, possibly as a limit cycle.
+     - high
+     - droop adds charge only while the divided fb is also below vref.
+     - droop_trip bench (exists) prints release_trip_ua for a falling fb above 1.2 V. A 125 to 40 mA release run at every corner is not built yet and is listed in signoff/pending.
+   * - 14
+     - With vref static at power-up, the error OTA drives vc above the ramp while por holds the switches off, so after release the PMOS stays on and the inductor current reaches 2 A.
+     - high
+     - vc is held low while por_n is low, and the host must ramp vref from 0 after por releases (soft start is later work).
+     - A power-up run per corner outside CI is not built yet and is listed in signoff/pending.
+   * - 15
+     - droop's own ota_dp offset adds directly to its fixed step of at most 12 mV, so about 1 die in 160 trips in steady state if its sigma is 4 mV.
+     - medium
+     - droop's input offset is budgeted at a sigma of 1.5 mV or less, with the step centred between ripple and 12 mV, and the trip point is checked over mismatch samples.
+     - droop_trip bench (exists); its 30-sample row is listed in signoff/pending until it is added.
+   * - 16
+     - The locked gm_drift row sits in a configuration of kind models, which judges the schematic, while the specification binds the drift of the extracted core.
+     - medium
+     - A configuration of kind analog for the core, with DRC, LVS and gm_drift on the extracted netlist, and the extracted core used in the converter benches.
+     - Not built yet (the core is not drawn); listed in signoff/pending.

@@ -1,0 +1,134 @@
+"""Waveform measurements of the converter benches."""
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+
+class WaveError(ValueError):
+    """A waveform file or record that can't give the figure asked of it."""
+
+
+def read_waves(path, needed=()):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise WaveError(f"{path}: no such waveform file")
+    lines = path.read_text(errors="replace").split("\n")
+    names = lines[0].split()
+    if not names or names[0] != "time":
+        raise WaveError(f"{path}: the first line must name the columns, starting with time")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        if not line.strip():
+            continue
+        words = line.split()
+        if len(words) != len(names):
+            raise WaveError(f"{path}:{number}: {len(words)} values where {len(names)} columns are named")
+        try:
+            rows.append([float(word) for word in words])
+        except ValueError:
+            raise WaveError(f"{path}:{number}: not a number in {line.strip()[:60]!r}") from None
+    if len(rows) < 2:
+        raise WaveError(f"{path}: fewer than two time points")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise WaveError(f"{path}: a value is not finite")
+    if np.any(np.diff(data[:, 0]) < 0):
+        raise WaveError(f"{path}: time runs backwards")
+    waves = {name.lower(): data[:, column] for column, name in enumerate(names)}
+    if missing := [name for name in needed if name.lower() not in waves]:
+        raise WaveError(f"{path}: no column {', '.join(missing)}")
+    return waves
+
+
+def crossings(time, value, level, edge):
+    """Interpolated times at which value crosses level, on rising or falling edges."""
+    if edge not in ("rise", "fall"):
+        raise WaveError(f"edge is rise or fall, not {edge!r}")
+    above = value > level
+    if edge == "rise":
+        starts = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        starts = np.nonzero(above[:-1] & ~above[1:])[0]
+    share = (level - value[starts]) / (value[starts + 1] - value[starts])
+    return time[starts] + share * (time[starts + 1] - time[starts])
+
+
+def frequency(time, value, level, edge="rise", start=0.0):
+    """Mean frequency over the whole periods between the first and last edge after start."""
+    edges = crossings(time, value, level, edge)
+    edges = edges[edges >= start]
+    if len(edges) < 3:
+        raise WaveError(f"only {len(edges)} {edge} edges through {level:g} after {start:g} s: no frequency")
+    return (len(edges) - 1) / (edges[-1] - edges[0])
+
+
+def whole_cycles(time, value, level, start, stop, edge="rise"):
+    """The window from the first to the last edge between start and stop."""
+    edges = crossings(time, value, level, edge)
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if len(edges) < 2:
+        raise WaveError(f"no whole cycle between {start:g} and {stop:g} s")
+    return edges[0], edges[-1]
+
+
+def average(time, value, start, stop):
+    """Time average over [start, stop], with the ends interpolated."""
+    if not time[0] <= start < stop <= time[-1]:
+        raise WaveError(f"window {start:g} to {stop:g} s is outside the record {time[0]:g} to {time[-1]:g} s")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    values = np.concatenate(([np.interp(start, time, value)], value[inside], [np.interp(stop, time, value)]))
+    return float(np.sum(np.diff(points) * (values[1:] + values[:-1]) / 2) / (stop - start))
+
+
+def efficiency(time, inputs, outputs, start, stop):
+    """Output power over input power in percent; inputs and outputs are lists of (voltage, current into the load or out of the source)."""
+    power_in = sum(average(time, volts * amps, start, stop) for volts, amps in inputs)
+    power_out = sum(average(time, volts * amps, start, stop) for volts, amps in outputs)
+    if power_in <= 0:
+        raise WaveError(f"input power {power_in:g} W is not positive")
+    return 100 * power_out / power_in
+
+
+def deviation(time, value, start, stop, reference):
+    """Largest distance of value from reference inside [start, stop]."""
+    inside = (time >= start) & (time <= stop)
+    if not inside.any():
+        raise WaveError(f"no point between {start:g} and {stop:g} s")
+    return float(np.max(np.abs(value[inside] - reference)))
+
+
+def recovery(time, value, start, target, band):
+    """Time after start at which value enters target +- band for good. The record must end inside the band."""
+    after = time >= start
+    outside = np.abs(value[after] - target) > band
+    if outside[-1]:
+        raise WaveError(f"still outside {target:g} +- {band:g} at the end of the record")
+    if not outside.any():
+        return 0.0
+    last = np.nonzero(outside)[0][-1]
+    return float(time[after][last + 1] - start)
+
+
+def reverse_peak(current):
+    """Largest current against the forward direction, as a magnitude, zero if there is none."""
+    return max(0.0, -float(np.min(current)))
+
+
+def worst(figures, larger_is_worse=True):
+    """The (name, value) that is worst among named figures."""
+    if not figures:
+        raise WaveError("no figure to pick a worst from")
+    if any(not math.isfinite(value) for value in figures.values()):
+        raise WaveError("a figure is not finite")
+    pick = max if larger_is_worse else min
+    name = pick(figures, key=figures.get)
+    return name, figures[name]
+
+
+def settling(time, value, stop, window):
+    """Change of the mean between the two windows that end at stop."""
+    return average(time, value, stop - window, stop) - average(time, value, stop - 2 * window, stop - window)

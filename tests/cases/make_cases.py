@@ -1,0 +1,37 @@
+"""Writes the waveform cases in this folder (python3 tests/cases/make_cases.py)."""
+
+from pathlib import Path
+
+import numpy as np
+
+HERE = Path(__file__).parent
+
+
+def write(name, columns):
+    names = list(columns)
+    rows = np.column_stack([columns[key] for key in names])
+    lines = [" ".join(f"{key:<14}" for key in names)]
+    lines += [" ".join(f"{value: .7e}" for value in row) for row in rows]
+    (HERE / name).write_text("\n".join(lines) + "\n")
+
+
+# 4 MHz sawtooth, 0.5 to 1.5 V, rising for 240 ns and reset in 10 ns
+time = np.arange(0, 2.5e-6 + 1e-12, 1e-9)
+phase = np.mod(time, 250e-9)
+ramp = np.where(phase < 240e-9, 0.5 + phase / 240e-9, 1.5 - (phase - 240e-9) / 10e-9)
+write("sawtooth_4mhz.txt", {"time": time, "v(ramp)": ramp})
+
+# square-wave input current: 3.3 V, 0.1 A for 40% of each 250 ns cycle; 1.2 V at 0.1 A out
+time = np.arange(0, 2.5e-6 + 1e-12, 2e-9)
+on = np.mod(time, 250e-9) < 100e-9
+write("square_efficiency.txt", {
+    "time": time,
+    "v(pvin)": np.full_like(time, 3.3),
+    "i(vin)": np.where(on, 0.1, 0.0),
+    "v(vout)": np.full_like(time, 1.2),
+    "i(load)": np.full_like(time, 0.1),
+})
+
+# broken records
+(HERE / "garbled.txt").write_text(" time           v(ramp)\n 0.0000000e+00  5.0000000e-01\n 1.0000000e-09  5.0x16667e-01\n")
+(HERE / "truncated.txt").write_text(" time           v(ramp)\n 0.0000000e+00  5.0000000e-01\n 1.0000000e-09\n")

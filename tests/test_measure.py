@@ -1,0 +1,146 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from scripts import measure
+
+CASES = Path(__file__).parent / "cases"
+
+
+@pytest.fixture
+def sawtooth():
+    return measure.read_waves(CASES / "sawtooth_4mhz.txt", ["v(ramp)"])
+
+
+# frequency
+
+def test_sawtooth_frequency_is_4mhz(sawtooth):
+    fsw = measure.frequency(sawtooth["time"], sawtooth["v(ramp)"], 1.0, "rise")
+    assert fsw == pytest.approx(4.0e6, rel=1e-3)
+
+
+def test_reset_edges_give_the_same_frequency(sawtooth):
+    fsw = measure.frequency(sawtooth["time"], sawtooth["v(ramp)"], 1.4, "fall")
+    assert fsw == pytest.approx(4.0e6, rel=1e-3)
+
+
+def test_rising_and_falling_edges_are_told_apart(sawtooth):
+    rise = measure.crossings(sawtooth["time"], sawtooth["v(ramp)"], 1.0, "rise")
+    fall = measure.crossings(sawtooth["time"], sawtooth["v(ramp)"], 1.0, "fall")
+    # 120 ns into the ramp it rises through 1.0 V, and 245 ns in the reset takes it down
+    assert rise[0] == pytest.approx(120e-9, abs=1e-10)
+    assert fall[0] == pytest.approx(245e-9, abs=1e-10)
+
+
+def test_too_few_edges_give_no_frequency(sawtooth):
+    with pytest.raises(measure.WaveError, match="edges"):
+        measure.frequency(sawtooth["time"], sawtooth["v(ramp)"], 2.0, "rise")
+
+
+# efficiency
+
+def test_square_wave_efficiency():
+    waves = measure.read_waves(CASES / "square_efficiency.txt", ["v(pvin)", "i(vin)", "v(vout)", "i(load)"])
+    time = waves["time"]
+    start, stop = 0.0, 2.5e-6
+    value = measure.efficiency(time, [(waves["v(pvin)"], waves["i(vin)"])], [(waves["v(vout)"], waves["i(load)"])], start, stop)
+    # 0.12 W out of 3.3 V x 0.1 A x 0.4
+    assert value == pytest.approx(100 * 0.12 / 0.132, rel=2e-3)
+
+
+def test_efficiency_needs_input_power():
+    time = np.linspace(0, 1e-6, 11)
+    zero = np.zeros_like(time)
+    with pytest.raises(measure.WaveError, match="input power"):
+        measure.efficiency(time, [(zero, zero)], [(zero + 1.2, zero + 0.1)], 0, 1e-6)
+
+
+def test_whole_cycles_start_and_end_on_rising_edges(sawtooth):
+    start, stop = measure.whole_cycles(sawtooth["time"], sawtooth["v(ramp)"], 1.0, 0.0, 2.5e-6)
+    assert start == pytest.approx(120e-9, abs=1e-10)
+    assert stop == pytest.approx(120e-9 + 9 * 250e-9, abs=1e-10)
+
+
+def test_average_of_a_ramp():
+    time = np.linspace(0, 1, 101)
+    assert measure.average(time, 2 * time, 0.25, 0.75) == pytest.approx(1.0)
+
+
+def test_average_outside_the_record_fails():
+    time = np.linspace(0, 1, 11)
+    with pytest.raises(measure.WaveError, match="outside"):
+        measure.average(time, time, 0.5, 1.5)
+
+
+# load step
+
+def test_undershoot_and_recovery():
+    time = np.linspace(0, 30e-6, 30001)
+    vout = np.where(time < 10e-6, 1.2, 1.19 - 0.04 * np.exp(-(time - 10e-6) / 2e-6))
+    assert measure.deviation(time, vout, 10e-6, 30e-6, 1.2) * 1e3 == pytest.approx(50, abs=0.1)
+    # 1.19 - 0.04 exp(-t / 2 us) enters 1.19 +- 0.012 at t = 2 us x ln(0.04 / 0.012)
+    assert measure.recovery(time, vout, 10e-6, 1.19, 0.012) == pytest.approx(2e-6 * np.log(0.04 / 0.012), rel=1e-3)
+
+
+def test_overshoot_counts_as_deviation():
+    time = np.linspace(0, 1, 101)
+    vout = 1.2 + 0.03 * np.sin(np.pi * time)
+    assert measure.deviation(time, vout, 0, 1, 1.2) == pytest.approx(0.03, rel=1e-3)
+
+
+def test_no_recovery_fails():
+    time = np.linspace(0, 1, 101)
+    with pytest.raises(measure.WaveError, match="still outside"):
+        measure.recovery(time, 1.0 + time, 0.0, 1.0, 0.1)
+
+
+# worst-case picks
+
+def test_reverse_peak_is_a_magnitude():
+    assert measure.reverse_peak(np.array([0.05, -0.012, 0.02])) == pytest.approx(0.012)
+    assert measure.reverse_peak(np.array([0.05, 0.001])) == 0.0
+
+
+@pytest.mark.parametrize("figures, expected", [
+    ({"pmos": 3.9, "nmos": 3.6}, ("pmos", 3.9)),
+    ({"nmos": 3.6, "pmos": 3.9}, ("pmos", 3.9)),
+])
+def test_worst_picks_the_largest_in_either_order(figures, expected):
+    assert measure.worst(figures) == expected
+
+
+@pytest.mark.parametrize("figures, expected", [
+    ({"slow": 4.1, "fast": 2.2}, ("fast", 2.2)),
+    ({"fast": 2.2, "slow": 4.1}, ("fast", 2.2)),
+])
+def test_worst_picks_the_smallest_in_either_order(figures, expected):
+    assert measure.worst(figures, larger_is_worse=False) == expected
+
+
+def test_worst_refuses_nan():
+    with pytest.raises(measure.WaveError, match="finite"):
+        measure.worst({"a": 1.0, "b": float("nan")})
+
+
+# broken input
+
+@pytest.mark.parametrize("name, message", [
+    ("garbled.txt", "not a number"),
+    ("truncated.txt", "values where"),
+    ("absent.txt", "no such waveform file"),
+])
+def test_broken_records_fail(name, message):
+    with pytest.raises(measure.WaveError, match=message):
+        measure.read_waves(CASES / name)
+
+
+def test_missing_column_fails():
+    with pytest.raises(measure.WaveError, match="no column v\\(sw\\)"):
+        measure.read_waves(CASES / "sawtooth_4mhz.txt", ["v(sw)"])
+
+
+def test_whole_cycles_on_falling_edges(sawtooth):
+    start, stop = measure.whole_cycles(sawtooth["time"], sawtooth["v(ramp)"], 1.0, 0.0, 2.5e-6, "fall")
+    assert start == pytest.approx(245e-9, abs=1e-10)
+    assert stop == pytest.approx(245e-9 + 9 * 250e-9, abs=1e-10)
