@@ -39,6 +39,7 @@ vld vout ld 0
 iload ld 0 pwl(@LOAD@)
 
 .ic @IC@
+.nodeset @NODESET@
 
 .control
 save v(vout) v(sw) v(pvin) v(avin) v(pgnd) i(vipv) i(via) i(vil) i(vld) v(xdut.vc) v(xdut.gp) v(xdut.gn) v(xdut.ramp)

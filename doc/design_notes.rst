@@ -3,6 +3,33 @@ Design notes
 
 Failures met while building the first transistor-level cut, each with its cause and the fix. All runs were schematic simulations at the corner named.
 
+Reference and sawtooth
+----------------------
+
+Slow trip of the ramp comparator
+   With the cross-coupled load at a ratio of 0.5 the trip came 13 ns and 57 mV after the ramp crossed its threshold, and at 1.5 the hysteresis grew to about 100 mV and followed Vov. The load ratio is now 0.75, and a 10 uA sink on c2, switched on only after the trip, supplies the hysteresis.
+
+vl bounced on every reset
+   Reset charge injection and the ramp's own parasitics swung the ramp's lower level vl between 0.26 and 1.1 V, because vl had almost no capacitance to ground. A 1 pF cap_cmim now holds it.
+
+Reference buffer rang after each reset
+   The comparator kicked the buffered tap t, and the 150 fF Miller capacitor had no zero resistor, so t rang by 0.1 V for 150 ns. The Miller capacitor is now 600 fF with a 10 kOhm unit in series, and the comparator threshold is fed through a 10 kOhm, 0.3 pF filter.
+
+Integrator return current moved the taps
+   Returning the integrator current into a tap below the buffer's feedback node would have moved t from 1.5 to 1.2 V. vl sits on its own string hung from t, so its rise is a fixed fraction of the integrator input difference.
+
+Slow start and a false bias_ok on the fast ramp
+   The long PMOS pull-up could not lift the start-up node st during a 1 us ramp, and its channel charge pulled st to -0.33 V, so the reference started 0.7 us after the ramp and bias_ok read high with no current for avin between 0.5 and 1.1 V. A mirror of vp against a long NMOS sink gated by avin did not help, because the sink's gate capacitance coupled the sense node up. A 96 fF cap_cmim from avin to st fixed both.
+
+Frequency spread from mismatch
+   With 0.1 V across the integrator inputs and an 8u/4u NMOS mirror, six samples spread from 3.67 to 4.25 MHz. With 0.15 V and a 16u/8u mirror, eight samples spread from 3.89 to 4.10 MHz. A 0.2 V difference was tried too and raised the Gm drift to 271, 343 and 185 ppm/C (tt, slow_hot, fast_cold), because the pair's compression then overcompensates the drift of 1/R.
+
+gm_drift operating point at fast_cold, -40 C
+   The operating point failed with no hints. The bench now carries .nodeset lines on the reference, the buffer and the comparator.
+
+Bench details
+   A control variable named gmin clashed with the ngspice option of that name, reset_ns came out negative when the window opened inside a clk pulse, the slow corners at code 0 did not fit eight periods in 5 us, and a failed por measure that later lines used voided the startup run. Each is mended in the deck.
+
 Error amplifier and loop
 ------------------------
 
@@ -61,7 +88,16 @@ Start from uic failed
    With uic every node not in .ic starts at 0 V, so por re-asserted at once, the compensator clamp pulled vc to 0 and the first run never left start-up within 2 us. Adding internal nodes to .ic then stopped the run at its first timepoint. The converter benches now let ngspice find the DC solution with the averaged operating point held by .ic: Vout, fb and the compensator's capacitors charged, vc from the duty and the measured ramp levels, por released, pwm_latch reset and zc_latch set. Both switches are off in that solution, so the inductor starts at zero current and reaches its load current within the first cycle.
 
 CPU time of the converter transient
-   At the header's reltol of 1e-4 the converter needs about 30 s of CPU per simulated us. At reltol 1e-3 it runs two to three times faster, but ngspice stopped on a tiny timestep at random times between 14 ns and 2 us, always naming the input node vbus. A 0.5 nH ESL on the input capacitor, a source inductance, a softer source, itl4 = 100 and gmin = 1e-11 each moved the stop without removing it, and it happened with pvin fed straight from the source too, so the cause is not found. The converter decks keep the header's tolerances, and the runs are shortened instead (12 us for convert and light_load, 28 us for load_step), which the start at the operating point allows. The ESL stays in the bench because real input capacitors have it.
+   At the header's reltol of 1e-4 the converter needs 30 to 55 s of CPU per simulated us (DCM is the slower), so a 30 us run takes 15 to 27 minutes. At reltol 1e-3 it ran two to three times faster, but ngspice stopped on a tiny timestep at random times between 14 ns and 2 us, always naming the input node vbus. A 0.5 nH ESL on the input capacitor, a source inductance, a softer source, itl4 = 100 and gmin = 1e-11 each moved the stop without removing it, and it happened with pvin fed straight from the source too, so the cause is not found. The converter decks keep the header's tolerances, and the runs are shortened instead (12 us for convert and light_load, 25 us for load_step), which the start at the operating point allows. The ESL stays in the bench because real input capacitors have it.
+
+Tiny timestep at the header's tolerances
+   The same stop came once at 14 ns in a load_step run at tt with the header's tolerances, at a moment when nothing switched. gmin = 1e-10, trapezoidal integration, a smaller input capacitor and no ESL each passed that point. A converter run that stops on a tiny timestep is now repeated with gmin = 1e-10 and then with trapezoidal integration, and the bench prints which attempt gave its figures.
+
+Switching frequency in DCM
+   At 10 mA sw rings through mid-supply after the NMOS turns off, and counting sw edges gave 38 MHz. Cycles are now counted on the falling edges of the PMOS gate.
+
+Converter operating point at the cold corners
+   At slow_cold and fast_cold the DC solution of the whole converter failed through gmin and source stepping, and so did ngspice's transient fallback. The converter decks now carry .nodeset guesses for the reference, the sawtooth, ota_fc, the zcd and the drivers, taken from the block benches at tt.
 
 Trim code direction
    The trim search first assumed that a higher code adds capacitance. In the sawtooth a higher code removes capacitance and raises the frequency, so the successive approximation keeps a bit while the frequency is still below 4.0 MHz.

@@ -68,7 +68,7 @@ First reading
    * - 11
      - About 28 converter runs at 3 to 8.5 minutes each leave CI with no margin.
      - medium
-     - Every converter run starts at its averaged operating point; convert and light_load simulate 30 us and load_step 45 us.
+     - Every converter run starts at its averaged operating point; convert and light_load simulate 12 us and load_step 25 us.
      - CPU times in the README; run times in the signoff logs.
    * - 12
      - The hv devices are rated 3.3 V VDS. At 3.6 V the off PMOS sees 4.3 to 4.45 V during dead time, and a DCM turn-off rings sw into the PMOS body diode.
@@ -96,17 +96,17 @@ A second reading of the plan, also without simulation, raised four more cases.
      - After a release from 125 to 40 mA, Vout falls back at up to 18 mV/us while still above 1.2 V. fb then lies below its own slow copy by more than the step, so droop trips and pushes vc towards the CCM duty, possibly as a limit cycle.
      - high
      - droop adds charge only while the divided fb is also below vref.
-     - droop_trip bench (exists) prints release_trip_ua for a falling fb above 1.2 V. A 125 to 40 mA release run at every corner is not built yet and is listed in signoff/pending.
+     - The droop_release row (droop_trip bench, exists) holds the current into vc to 0.1 uA while fb falls back towards 1.2 V from above, at every corner. A 125 to 40 mA release run of the whole converter is not built yet and is listed in signoff/pending.
    * - 14
      - With vref static at power-up, the error OTA drives vc above the ramp while por holds the switches off, so after release the PMOS stays on and the inductor current reaches 2 A.
      - high
-     - vc is held low while por_n is low, and the host must ramp vref from 0 after por releases (soft start is later work).
+     - vc is held low while por_n is low (about 50 mV in the compensator's own run), and the host must ramp vref from 0 V after por releases, as the README's port table says. Soft start is later work.
      - A power-up run per corner outside CI is not built yet and is listed in signoff/pending.
    * - 15
      - droop's own ota_dp offset adds directly to its fixed step of at most 12 mV, so about 1 die in 160 trips in steady state if its sigma is 4 mV.
      - medium
      - droop's input offset is budgeted at a sigma of 1.5 mV or less, with the step centred between ripple and 12 mV, and the trip point is checked over mismatch samples.
-     - droop_trip bench (exists); its 30-sample row is listed in signoff/pending until it is added.
+     - droop_trip bench (exists). Not met yet: over 29 mismatch samples at tt the trip point spread from 8.6 to 17.7 mV (sigma 2.3 mV), and one sample did not trip within 18 mV, because ota_dp's own offset sigma is about 3.2 mV. Listed in signoff/pending.
    * - 16
      - The locked gm_drift row sits in a configuration of kind models, which judges the schematic, while the specification binds the drift of the extracted core.
      - medium

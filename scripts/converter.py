@@ -34,6 +34,23 @@ COMMON = {
     "xdut.xzcl.q": "vdd", "xdut.xzcl.qb": "0",
 }
 
+# Guesses for the DC solution, from the block benches at tt. The cold corners need them to converge.
+NODESET = {
+    "xdut.xcore.xbias.vp": "vdd - 1.15", "xdut.xcore.xbias.vn": "0.91", "xdut.xcore.xbias.st": "0",
+    "xdut.xcore.xsaw.t": "1.5", "xdut.xcore.xsaw.gd": "0.93", "xdut.xcore.xsaw.c1": "0", "xdut.xcore.xsaw.c2": "0.92",
+    "xdut.xcore.xsaw.o1": "vdd", "xdut.xcore.xsaw.x1": "0", "xdut.xcore.xsaw.x2": "vdd", "xdut.clk": "0",
+    "xdut.xcore.xsaw.n12": "1.25", "xdut.xcore.xsaw.n11": "1.1", "xdut.xcore.xsaw.vl": "0.48",
+    "xdut.xcomp.xota.tail": "1.3", "xdut.xcomp.xota.f1": "0.26", "xdut.xcomp.xota.f2": "0.25",
+    "xdut.xcomp.xota.vbn": "0.75", "xdut.xcomp.xota.vbnc": "0.97", "xdut.xcomp.xota.vbpc": "vdd - 1.35",
+    "xdut.xzcd.vg": "0.73", "xdut.xzcd.v1": "0.81", "xdut.xzcd.n1": "1.2",
+    "xdut.gp": "vdd", "xdut.gn": "0", "xdut.dp": "0", "xdut.dn": "0",
+    "xdut.xdrv.a1": "vdd", "xdut.xdrv.a2": "0", "xdut.xdrv.b1": "vdd", "xdut.xdrv.b2": "0", "xdut.xdrv.b3": "vdd",
+}
+
+# ngspice stops now and then on a tiny timestep at a quiet moment, naming the input node. Another
+# integration setting passes the same point, so a run is tried with these in turn.
+ATTEMPTS = ["* the header's settings", ".option gmin=1e-10", ".option method=trap"]
+
 BENCHES = {
     "convert": {"load": [(0, 0.1)], "stop": 12e-6},
     "load_step": {"load": [(0, 0.04), (5e-6, 0.04), (5.1e-6, 0.125)], "stop": 25e-6, "step": 5e-6},
@@ -75,7 +92,8 @@ def run_ngspice(deck, log):
     output = done.stdout + done.stderr
     log.write_text(output)
     bad = [line for line in output.split("\n")
-           if re.search(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|Transient op finished", line)]
+           if re.search(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|Transient op finished|"
+                        r"non-existent node", line)]
     if done.returncode or bad:
         raise BenchError(f"ngspice failed in {deck.name}: {bad[0] if bad else f'exit {done.returncode}'}; see {log}")
     return output
@@ -144,6 +162,7 @@ def converter_deck(env, name, code, ramp):
         "IL0": bench["load"][0][1], "VOUT0": VOUT,
         "LOAD": " ".join(f"{time:g} {amps:g}" for time, amps in bench["load"]),
         "IC": " ".join(f"v({node})={{{value}}}" for node, value in start_values(vdd, bench["load"][0][1], ramp).items()),
+        "NODESET": " ".join(f"v({node})={{{value}}}" for node, value in NODESET.items()),
         "STEP": "1n", "STOP": f"{bench['stop']:g}", "MAXSTEP": "2n",
         "WAVES": "waves.txt",
     }
@@ -154,8 +173,19 @@ def converter_deck(env, name, code, ramp):
         raise BenchError(f"bench/converter.sp has unfilled fields {left}")
     deck = Path(env["dir"]) / f"{name}.sp"
     deck.write_text("\n".join([f"* {name} at {env['corner']}, {vdd:g} V", Path(env["header"]).read_text(),
-                               f'.include "{env["netlist"]}"', body, ".end", ""]))
+                               "@ATTEMPT@", f'.include "{env["netlist"]}"', body, ".end", ""]))
     return deck
+
+
+def run_converter(deck):
+    template = deck.read_text()
+    for number, attempt in enumerate(ATTEMPTS):
+        deck.write_text(template.replace("@ATTEMPT@", attempt))
+        try:
+            return run_ngspice(deck, deck.with_suffix(f".{number}.log")), number
+        except BenchError as error:
+            if "too small" not in str(error) or number == len(ATTEMPTS) - 1:
+                raise
 
 
 def settle_check(time, waves, stop):
@@ -229,7 +259,7 @@ def main(name):
     code, fsw = trim_search(env)
     deck = converter_deck(env, name, code, ramp_levels(env, code))
     before = os.times()
-    run_ngspice(deck, deck.with_suffix(".log"))
+    _, attempt = run_converter(deck)
     after = os.times()
     seconds = after.children_user + after.children_system - before.children_user - before.children_system
     waves = measure.read_waves(Path(env["dir"]) / "waves.txt")
@@ -237,6 +267,7 @@ def main(name):
     print(f"trim_code = {code}")
     print(f"trim_fsw_mhz = {fsw / 1e6:.4f}")
     print(f"cpu_seconds = {seconds:.1f}")
+    print(f"attempt = {attempt}")
     for key, value in found.items():
         for one in value if isinstance(value, list) else [value]:
             print(f"{key} = {one:.6g}")
