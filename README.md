@@ -15,7 +15,7 @@ The loop is voltage mode. A PMOS beta multiplier on one rppd resistor biases eve
  └──► bias currents to every block, bias_ok ──► por ─┘
 ```
 
-The inductor (1 uH, 50 mOhm) and the output capacitor (2.2 uF, 10 mOhm) are off chip. doc/ holds the design review, the design notes and the block descriptions.
+The inductor (1 uH, 50 mOhm) and the output capacitor (2.2 uF, 10 mOhm) are off chip. doc/ holds the design review and the design notes.
 
 ## Ports
 
