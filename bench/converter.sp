@@ -3,12 +3,12 @@
 * supply, board wiring and input capacitors
 vin vsrc 0 {vdd}
 rsrc vsrc vbus 20m
-cin vbus cinr 10u ic={vdd}
+cin vbus cinr 10u
 rcin cinr cinl 5m
 lcin cinl 0 0.5n
 vipv vbus pvin 0
 ravf vbus avf 4.7
-cavf avf 0 1u ic={vdd}
+cavf avf 0 1u
 via avf avin 0
 
 * grounds joined at the board
@@ -18,7 +18,7 @@ rag agnd 0 1m
 * reference and trim pins
 vvr vrs 0 {0.6 + 0}
 rvr vrs vref 1k
-cvr vref 0 10p ic=0.6
+cvr vref 0 10p
 vt0 t0 0 {vdd * @B0@}
 rt0 t0 ftrim0 10k
 vt1 t1 0 {vdd * @B1@}
@@ -30,9 +30,9 @@ xdut pvin avin pgnd agnd sw fb vref ftrim0 ftrim1 ftrim2 bodrail
 
 * output filter, sense trace and load
 vil sw swl 0
-lout swl lx 1u ic=@IL0@
+lout swl lx 1u
 rdcr lx vout 50m
-cout vout co 2.2u ic=@VOUT0@
+cout vout co 2.2u
 resr co 0 10m
 rfb vout fb 0.2
 vld vout ld 0

@@ -159,7 +159,6 @@ def converter_deck(env, name, code, ramp):
     vdd = float(env["vdd"])
     values = {
         "B0": code & 1, "B1": code >> 1 & 1, "B2": code >> 2 & 1,
-        "IL0": bench["load"][0][1], "VOUT0": VOUT,
         "LOAD": " ".join(f"{time:g} {amps:g}" for time, amps in bench["load"]),
         "IC": " ".join(f"v({node})={{{value}}}" for node, value in start_values(vdd, bench["load"][0][1], ramp).items()),
         "NODESET": " ".join(f"v({node})={{{value}}}" for node, value in NODESET.items()),
