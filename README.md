@@ -88,7 +88,7 @@ More block figures, from `signoff sim` runs of the block benches on the same net
 | zcd | Trip, NMOS held on (mA) | 17.6 | 18.2 | 18.4 | 16.8 |
 | ota_offset | Error OTA offset, sigma of 30 samples at tt (mV) | 0.889 | | | |
 
-The whole-converter runs start at the averaged operating point and take, on one thread at tt, about 7 minutes of CPU for convert (12 us simulated), 11 minutes for light_load (12 us) and 18 minutes for load_step (25 us), trim search included. That is more than the 4 minutes planned, and the slow corners take about twice as long. CI took CI_MINUTES minutes on 8 cores.
+The whole-converter runs start at the averaged operating point and take, on one thread at tt, about 7 minutes of CPU for convert (12 us simulated), 11 minutes for light_load (12 us) and 18 minutes for load_step (25 us), trim search included. That is more than the 4 minutes planned, and the slow corners take about twice as long. The clean-clone CI took about 93 minutes on 8 cores, most of it in the converter transients at slow_cold, so CI on a 2-core machine would exceed its 120-minute limit until these runs get faster.
 
 ## Tools
 
