@@ -150,7 +150,16 @@ Windup at power-up
    With vref ramped from 0 V to 0.6 V in 20 us after power-good, vc had to climb from the por clamp (0.1 V) to the ramp valley (0.6 V) before the first pulse, and the integrator wound up meanwhile. Vout jumped to 0.70 V against a target of 0.24 V with 0.97 A in the inductor, waited for vref, then lagged the ramp by 58 mV and overshot to 1.2248 V at the end (powerup, extracted core, tt). The host's ramp now slows to 6 mV/us over its last 10%. A clamp of vc at the ramp valley while por is low would remove the first burst, and stays with the soft start as later work.
 
 Settle before the step
-   The load_step run must move less than 2 mV between the two 2 us windows before the step at 4.5 us, at 40 mA in DCM. First attempt, the averaged DCM duty: 2.3 mV at tt (first cut, schematic). Second, vc corrected from the probe run: settled at tt, but not at the slow corners, where the first period ran long. Third, with the core solved at the corner and the ramp started at the probe's valley: settled at tt (0.90 mV), slow_hot (1.17 mV) and fast_cold (1.26 mV), and missed at slow_cold (2.64 mV) and in mismatch sample 1 (2.06 mV), where Vout still creeps up from the start (extracted core, the pre-CI `signoff run` of 2026-12-23). A step 1 us later should clear both, at 7% more CPU; it is the next change, and the rows stay in signoff/pending until then.
+   The load_step run must move less than 2 mV between the two 2 us windows before the step at 4.5 us, at 40 mA in DCM. First attempt, the averaged DCM duty: 2.3 mV at tt (first cut, schematic). Second, vc corrected from the probe run: settled at tt, but not at the slow corners, where the first period ran long. Third, with the core solved at the corner and the ramp started at the probe's valley: settled at tt (0.90 mV), slow_hot (1.17 mV) and fast_cold (1.26 mV), and missed at slow_cold (2.64 mV) and in mismatch sample 1 (2.06 mV), where Vout still creeps up from the start (extracted core, the pre-CI `signoff run` of 2026-12-23). Fourth, the step 2 us later (6.5 us, stop 16 us) at slow_cold: 2.42 mV, so waiting does not help; Vout crept up at 1.3 mV/us for the whole 6.5 us (load_step, extracted core, slow_cold, `signoff sim` of 2026-12-23). The cause is the lost first pulse below.
 
 light_load not settled at 5.5 us
-   At 10 mA the DCM loop is the slowest, and in the CI run of 2026-12-23 light_load settled only at tt (reverse current 4.40 mA). At slow_hot and slow_cold vc still moved 15 mV in the last 2 us (10 mV allowed), and at fast_cold Vout moved 2.09 mV. The run is the same length as convert; a longer run, or a DCM start that also corrects the output capacitor's charge, is the next change.
+   At 10 mA the DCM loop is the slowest, and in the CI run of 2026-12-23 light_load settled only at tt (reverse current 4.40 mA). At slow_hot and slow_cold vc still moved 15 mV in the last 2 us (10 mV allowed), and at fast_cold Vout moved 2.09 mV. A 9.5 us run from the same start settled at fast_cold (4.34 mA, 1,882 s of CPU) but not at slow_hot or slow_cold, where Vout had overshot to 1.209 V and still fell 2.8 mV in 2 us at 9.5 us (light_load, extracted core, `signoff sim` of 2026-12-23). The start, not the length, was wrong: see the next two notes.
+
+Lost first pulse at light load
+   The typical operating point held the ramp at 0.8 V, above the vc of a 10 or 40 mA start (0.75 to 0.79 V), so pwm_comp rested in reset. The transient then set pwm_latch with the ramp at its valley, and the comparator, still in reset, ended the first PMOS pulse after 0.1 ns. The output lost a cycle of charge (Vout fell 6 mV in 0.3 us at 40 mA) and the DCM loop took longer than the run to make it up. Fifth attempt at the load_step settle: the ramp held halfway between its valley and vc, so that the first pulse ran; the first pulses were still 24 and 15 ns against 66 ns, Vout fell to 1.1936 V and the run missed by 2.58 mV at slow_cold, while light_load now settled at slow_hot, slow_cold and fast_cold (0.65, 0.54 and 0.49 mV). Sixth: the run starts late in an off-time, as steady DCM stands just before a clock edge: both switches off, the inductor empty, pwm_latch reset and the ramp halfway between vc and its peak in the operating point and in the transient, so pwm_comp holds reset consistently and the next clock starts a whole pulse (52 ns, then 66 to 69 ns). load_step at slow_cold then settled before the step (1.24 mV) and gave 1.2002 V at 40 mA, 1.2000 V at 125 mA, 36.8 mV and 3.93 us, and light_load at fast_cold settled (0.74 mV, 4.34 mA); both `signoff sim` runs of 2026-12-23, extracted core. The other corners and the samples are in the CI run (README).
+
+One correction of the DCM start was not enough
+   At 10 mA the first run's last cycles carried 1.8 to 2.0 mA (slow_hot, slow_cold, fast_cold), and the square law alone, applied to the gate's on-time, took the second run to 16 to 19 mA, because the modulator's delay and the switching edges do not scale with the on-time. While the last cycles run in DCM more than 10% from the load, a second 1.5 us run is made, and vc comes from the two runs with the root of the current taken as linear in vc (scripts/converter.py, secant_control; tests/test_converter.py).
+
+Where the converter transient spends its time
+   A 1.5 us probe run at tt (extracted core, ngspice `rusage all`, one thread) took 91.6 s: 7,944 accepted and 3,282 rejected time points, 39,731 Newton iterations, 55 s loading devices, 21 s factoring and 4 s solving. The matrix has 2,662 nodes, 2,051 of them the seven internal nodes of each of the 293 PSP instances (bulk network, source, drain, gate resistance and noise nodes), because the kit's hv model has non-zero rgo, rbulko and rjunso. About 1,100 of the 1,290 points of each period lie within 5 ns of the two power edges, at steps of 4 to 15 ps. Comparing the local third derivative of every node with its tolerance, the points are set by the truncation error of the internal source, bulk and gate nodes of the driver, zc_latch, deadtime and power NMOS devices. itl4 = 30, abstol = 1e-10 and vntol = 1e-5 changed the point count by less than 1%, so the step follows the charge truncation, not Newton failures; trtol = 10 took 12% fewer points, chgtol = 1e-13 stopped on a tiny timestep at 59 ns, and KLU refused the .ic of inner nodes of the rppd strings (the divider's six first), and a deck holding part of the .ic list was still in its operating point after 60 s, where the default solver needs 8 s. None of these is taken up, and converter_cpu and ci_cpu stay in signoff/pending.

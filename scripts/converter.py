@@ -39,7 +39,8 @@ TRIM_OPTIONS = ".option reltol=1e-3"
 
 # Nodes held while ngspice finds the typical operating point. Both switches are off there (pwm_latch reset,
 # zc_latch set), por is released, the compensator's capacitors are charged and the ramp rests below its
-# threshold with clk low, so the DC problem has one solution.
+# threshold with clk low, so the DC problem has one solution. A run that regulates moves the ramp to late
+# in an off-time (start_ramp).
 HOLD = {
     "vout": "1.2", "fb": "1.2", "xdut.xcomp.n3": "1.2", "xdut.sum": "0.6",
     "xdut.xpor.n2": "vdd", "xdut.xpor.okv": "vdd", "xdut.xpor.uv": "0",
@@ -96,6 +97,11 @@ BENCHES = {
 # A first short run finds the control voltage that the averaged duty misses by the modulator's delays,
 # because an error in the integrator's charge decays over tens of microseconds.
 PROBE = 1.5e-6
+# In DCM the mean current grows with the square of the on-time, and the first run's current came out at a
+# fifth of the load at 10 mA (slow_hot, slow_cold, fast_cold), too far for one correction: while the last
+# cycles run in DCM this far off, a second run from the corrected vc is made and the two runs give vc.
+PROBE_PASSES = 2
+PROBE_BAND = 0.1
 RAMP_SPAN = 0.6e-6
 # a cycle that spends this share of its time with the inductor current near zero is taken as DCM
 DCM_CURRENT = 2e-3
@@ -253,6 +259,9 @@ def operating_point(env, name, code, ramp):
     holds |= {"xdut.vc": f"{vc:.4f}", "xdut.boost": f"{vc:.4f}"}
     if bench.get("discharged"):
         holds |= DISCHARGED
+    else:
+        # the end of an off-time, as the run starts it (start_values)
+        holds["xdut.ramp"] = f"{start_ramp(ramp, vc):.4f}"
     nodeset = " ".join(f"v({core_nodes(node, flat)})={{{value}}}" for node, value in NODESET.items())
     deck = folder / f"{name}_op.sp"
     deck.write_text("\n".join([
@@ -270,12 +279,26 @@ def operating_point(env, name, code, ramp):
     return {node: value for node, value in start.items() if node in loops or not CORE.fullmatch(node)}
 
 
+def start_ramp(ramp, vc):
+    """The ramp halfway between vc and its peak, late in an off-time.
+
+    The runs first started at the clock edge that begins a PMOS pulse, with pwm_latch set and the ramp at
+    its valley, while pwm_comp's inner nodes came from an operating point with the ramp at 0.8 V, above
+    a 10 or 40 mA vc of 0.75 to 0.79 V. The comparator, still in reset, cut the first pulses to 0.1 to
+    24 ns, the output lost 4 to 6 mV at 40 mA, and the DCM loop took longer than the run to make it up.
+    """
+    return (vc + ramp[1]) / 2
+
+
 def start_values(held, ramp, vc, vout):
-    """The typical operating point carried to the corner, at the clock edge that starts a PMOS pulse."""
+    """The typical operating point carried to the corner, late in an off-time.
+
+    Both switches are off, the inductor is empty, pwm_latch is reset and pwm_comp holds reset with the
+    ramp above vc, as in steady DCM just before a clock edge, so the first pulse is a whole one.
+    """
     return held | {
         "vout": f"{vout:.5f}", "fb": f"{vout:.5f}", "xdut.xcomp.n3": f"{vout:.5f}",
-        "xdut.vc": f"{vc:.5f}", "xdut.boost": f"{vc:.5f}",
-        "xdut.ramp": f"{ramp[0]:.4f}", "xdut.xpwml.q": "vdd", "xdut.xpwml.qb": "0",
+        "xdut.vc": f"{vc:.5f}", "xdut.boost": f"{vc:.5f}", "xdut.ramp": f"{start_ramp(ramp, vc):.4f}",
     }
 
 
@@ -347,22 +370,55 @@ def corner_ramp(waves, span=RAMP_SPAN):
 
 
 def settled_start(env, name, code, ramp, held):
-    """vc and the ramp levels at the corner, from the last cycles of a short first run.
+    """vc and the ramp levels at the corner, from the last cycles of one or two short first runs.
 
     The trim run gives the ramp at 27 C and 3.3 V. Started from that valley at slow_cold, the first
     period stretched to 314 ns and the first on-time to 179 ns, and convert had not settled after 4.5 us.
+    Returns vc, the ramp levels and the number of first runs made.
     """
     bench = BENCHES[name]
     vdd = float(env["vdd"])
     load = bench["load"][0][1]
-    holds = start_values(held, ramp, control_voltage(vdd, load, ramp), VOUT)
-    waves, _ = transient(env, name, f"{name}_probe", code, [(0, load)], holds, PROBE)
-    table = cycle_table(waves, vdd)
-    if len(table) < 4:
-        raise BenchError(f"the first run of {name} shows {len(table)} whole cycles in {PROBE * 1e6:g} us")
-    levels = corner_ramp(waves)
-    slope = (levels[1] - levels[0]) * TARGET_HZ
-    return corrected_control(table[-2:], load, vdd, slope), levels
+    vc, levels, points = control_voltage(vdd, load, ramp), ramp, []
+    for count in range(1, PROBE_PASSES + 1):
+        holds = start_values(held, levels, vc, VOUT)
+        waves, _ = transient(env, name, f"{name}_probe{count}", code, [(0, load)], holds, PROBE)
+        table = cycle_table(waves, vdd)
+        if len(table) < 4:
+            raise BenchError(f"first run {count} of {name} shows {len(table)} whole cycles in {PROBE * 1e6:g} us")
+        levels = corner_ramp(waves)
+        last = table[-2:]
+        points.append((sum(cycle[1] for cycle in last) / 2, sum(cycle[2] for cycle in last) / 2))
+        if count > 1:
+            return secant_control(points[-2], points[-1], load), levels, count
+        slope = (levels[1] - levels[0]) * TARGET_HZ
+        vc = corrected_control(last, load, vdd, slope)
+        if not needs_another(last, load):
+            break
+    return vc, levels, count
+
+
+def needs_another(cycles, load):
+    """Whether the last cycles ran in DCM with their mean current further from the load than PROBE_BAND."""
+    dcm = all(idle > DCM_IDLE for _, _, _, idle, _ in cycles)
+    current = sum(mean for _, _, mean, _, _ in cycles) / len(cycles)
+    return dcm and abs(current - load) > PROBE_BAND * load
+
+
+def secant_control(first, second, load):
+    """vc for the load from the (vc, mean current) of two DCM runs, with the root of the current linear in vc.
+
+    In DCM the current goes with the square of the on-time, and the on-time with vc less the ramp's valley
+    and the modulator's delay. From one run the square law alone took 2 mA to 16 to 19 mA against 10 mA
+    at slow_hot, slow_cold and fast_cold, because the delay does not scale; two runs give both constants.
+    """
+    (vc1, current1), (vc2, current2) = first, second
+    if min(current1, current2, load) <= 0:
+        raise BenchError(f"first runs at {current1:g} and {current2:g} A give no start for {load:g} A")
+    root1, root2 = math.sqrt(current1), math.sqrt(current2)
+    if abs(root2 - root1) < 1e-3 * math.sqrt(load):
+        raise BenchError(f"first runs at {current1:g} and {current2:g} A are too close to give a start")
+    return vc1 + (math.sqrt(load) - root1) * (vc2 - vc1) / (root2 - root1)
 
 
 def settle_check(time, waves, stop):
@@ -452,10 +508,10 @@ def main(name):
     bench = BENCHES[name]
     if bench.get("discharged"):
         # just after power-good: both switches off, the ramp at its valley
-        vc, levels = 0.0, ramp
+        vc, probes = 0.0, 0
         start = held | {"xdut.ramp": f"{ramp[0]:.4f}"}
     else:
-        vc, levels = settled_start(env, name, code, ramp, held)
+        vc, levels, probes = settled_start(env, name, code, ramp, held)
         start = start_values(held, levels, vc, VOUT)
     waves, attempt = transient(env, name, name, code, bench["load"], start, bench["stop"])
     after = os.times()
@@ -465,7 +521,8 @@ def main(name):
     print(f"trim_fsw_mhz = {fsw / 1e6:.4f}")
     print(f"held_nodes = {len(held)}")
     print(f"start_vc_v = {vc:.5f}")
-    print(f"start_ramp_v = {levels[0]:.4f}")
+    print(f"start_ramp_v = {float(start['xdut.ramp']):.4f}")
+    print(f"first_runs = {probes}")
     print(f"cpu_seconds = {seconds:.1f}")
     print(f"attempt = {attempt}")
     for key, value in found.items():

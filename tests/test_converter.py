@@ -1,3 +1,4 @@
+import math
 from pathlib import Path
 
 import numpy as np
@@ -132,6 +133,44 @@ def test_start_without_cycles_fails():
 def test_start_without_current_fails():
     with pytest.raises(converter.BenchError, match="gives no start"):
         converter.corrected_control([(50e-9, 0.7, 0.0, 0.9, 0.0)], 0.04, 3.3, SLOPE)
+
+
+def test_start_ramp_lies_between_vc_and_the_peak():
+    # ramp from 0.6 to 1.5 V and vc at 0.8 V: 1.15 V, above vc so that pwm_comp holds reset
+    assert converter.start_ramp((0.6, 1.5), 0.8) == pytest.approx(1.15)
+    start = converter.start_values({"xdut.xpwml.q": "0"}, (0.6, 1.5), 0.8, 1.2)
+    assert float(start["xdut.ramp"]) == pytest.approx(1.15) and start["xdut.xpwml.q"] == "0"
+
+
+def test_second_first_run_only_for_dcm_far_from_the_load():
+    # DCM at a third of the 10 mA load, DCM within 5% of it, and CCM 30% off
+    assert converter.needs_another([(30e-9, 0.66, 0.0033, 0.7, 0.0), (30e-9, 0.66, 0.0034, 0.7, 0.0)], 0.01)
+    assert not converter.needs_another([(50e-9, 0.68, 0.0095, 0.5, 0.0), (50e-9, 0.68, 0.0096, 0.5, 0.0)], 0.01)
+    assert not converter.needs_another([(100e-9, 0.84, 0.07, 0.0, 0.01), (100e-9, 0.84, 0.07, 0.0, 0.01)], 0.1)
+
+
+def test_second_first_run_when_either_cycle_reads_the_mean_far():
+    # the mean of the two cycles decides, whichever of them comes first
+    near, far = (50e-9, 0.68, 0.0099, 0.5, 0.0), (40e-9, 0.66, 0.0075, 0.6, 0.0)
+    assert converter.needs_another([near, far], 0.01) and converter.needs_another([far, near], 0.01)
+    assert not converter.needs_another([near, (50e-9, 0.68, 0.0093, 0.5, 0.0)], 0.01)
+
+
+def test_secant_start_solves_the_square_law_with_an_offset():
+    # current = 2 A/V2 x (vc - 0.6 V)^2: runs at 0.63 V (1.8 mA) and 0.7 V (20 mA) give 10 mA at 0.6707 V
+    def current(vc):
+        return 2.0 * (vc - 0.6) ** 2
+    first, second = (0.63, current(0.63)), (0.7, current(0.7))
+    expected = 0.6 + math.sqrt(0.01 / 2.0)
+    assert converter.secant_control(first, second, 0.01) == pytest.approx(expected, abs=1e-9)
+    assert converter.secant_control(second, first, 0.01) == pytest.approx(expected, abs=1e-9)
+
+
+def test_secant_start_without_current_or_spread_fails():
+    with pytest.raises(converter.BenchError, match="give no start"):
+        converter.secant_control((0.63, 0.0), (0.7, 0.02), 0.01)
+    with pytest.raises(converter.BenchError, match="too close"):
+        converter.secant_control((0.63, 0.01), (0.7, 0.01), 0.01)
 
 
 def pulses(on_times, period=250e-9, step=0.5e-9):
