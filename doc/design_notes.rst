@@ -161,5 +161,8 @@ Lost first pulse at light load
 One correction of the DCM start was not enough
    At 10 mA the first run's last cycles carried 1.8 to 2.0 mA (slow_hot, slow_cold, fast_cold), and the square law alone, applied to the gate's on-time, took the second run to 16 to 19 mA, because the modulator's delay and the switching edges do not scale with the on-time. While the last cycles run in DCM more than 10% from the load, a second 1.5 us run is made, and vc comes from the two runs with the root of the current taken as linear in vc (scripts/converter.py, secant_control; tests/test_converter.py).
 
+Efficiency read while the output filter still swung
+   From the new start the convert run at tt read 92.40% where the run before it had read 93.39%, with the same cycles (127.3 to 128.0 mW drawn from pvin per cycle in both). In the earlier run the inductor's mean current still rose from 97.8 to 100.2 mA across the 2 us window, so the output capacitor supplied part of the output power and the ratio of the means read one point high. The efficiency now takes the power that went into the output capacitor and the inductor over the window (from their voltage and current at its two ends, which lie at the same point of the cycle) off the input power, and the bench prints it as stored_mw. The two runs then read 92.49 and 92.58% (convert, extracted core, tt: the CI run of 2026-12-23 and a `signoff sim` run of the same day, read again by scripts/converter.py).
+
 Where the converter transient spends its time
    A 1.5 us probe run at tt (extracted core, ngspice `rusage all`, one thread) took 91.6 s: 7,944 accepted and 3,282 rejected time points, 39,731 Newton iterations, 55 s loading devices, 21 s factoring and 4 s solving. The matrix has 2,662 nodes, 2,051 of them the seven internal nodes of each of the 293 PSP instances (bulk network, source, drain, gate resistance and noise nodes), because the kit's hv model has non-zero rgo, rbulko and rjunso. About 1,100 of the 1,290 points of each period lie within 5 ns of the two power edges, at steps of 4 to 15 ps. Comparing the local third derivative of every node with its tolerance, the points are set by the truncation error of the internal source, bulk and gate nodes of the driver, zc_latch, deadtime and power NMOS devices. itl4 = 30, abstol = 1e-10 and vntol = 1e-5 changed the point count by less than 1%, so the step follows the charge truncation, not Newton failures; trtol = 10 took 12% fewer points, chgtol = 1e-13 stopped on a tiny timestep at 59 ns, and KLU refused the .ic of inner nodes of the rppd strings (the divider's six first), and a deck holding part of the .ic list was still in its operating point after 60 s, where the default solver needs 8 s. None of these is taken up, and converter_cpu and ci_cpu stay in signoff/pending.

@@ -132,11 +132,11 @@ The first transistor-level cut was reviewed by reading every cell, the converter
      - convert, light_load and load_step at all four corners and the load_step samples (CI); each prints held_nodes and attempt.
    * - 2
      - Converter CPU time, and the stop on a 2.5e-21 s step at reltol 1e-3.
-     - The stop is the stale-iterate NaN above, not breakpoint handling. Trim from one core run and the geometric step, start from the probe-corrected vc, 4.5 us runs for convert and light_load, merged fingers in the extracted core, and 2 instances with m for the power stage. reltol 1e-3 and trtol 20 agreed within the accuracy bounds but stopped too often, so they are not used.
+     - The stop is the stale-iterate NaN above, not breakpoint handling. Trim from one core run and the geometric step, start from the probe-corrected vc, 4.5 us runs for convert and light_load, merged fingers in the extracted core, and 2 instances with m for the power stage. reltol 1e-3 and trtol 20 agreed within the accuracy bounds but stopped too often, so they are not used. A profile of the transient (design notes, where the converter transient spends its time) puts 1,100 of the 1,290 points of each period within 5 ns of the two power edges, where the truncation error of the PSP devices' internal nodes sets 4 to 15 ps steps, and 2,051 of the matrix's 2,662 nodes inside the PSP instances.
      - CPU of each converter bench at each corner, and the CI's CPU and wall time, in the README. Not met: see signoff/pending (converter_cpu, ci_cpu).
    * - 3
      - load_step not settled before the step.
-     - The start is corrected from a 1.5 us first run at 40 mA (DCM scaling of the on-time), and the settle check stays at 2 mV in 2 us.
+     - The run starts late in an off-time, as steady DCM stands before a clock edge (both switches off, the inductor empty, pwm_comp in reset with the ramp above vc), so its first pulse is a whole one; the earlier start at the clock edge lost the first pulses to a comparator still in reset (design notes, lost first pulse). vc is corrected from a 1.5 us first run at the load, and from a second one where the first ran in DCM more than 10% from the load (design notes). The settle check stays at 2 mV in 2 us.
      - vout_40ma and the load_step settle figures at every corner and sample (CI).
    * - 4
      - droop's own offset, trip sigma 2.3 mV.

@@ -22,6 +22,7 @@ BAND = 0.01
 
 INDUCTOR = 1e-6
 DCR = 0.05
+COUT = 2.2e-6
 RON_PMOS = 0.32
 RON_NMOS = 0.22
 VOUT = 1.2
@@ -464,7 +465,12 @@ def figures(name, waves, vdd):
         found["vc_v"] = measure.average(time, waves["v(xdut.vc)"], start, end)
         if name == "convert":
             inputs = [(waves["v(pvin)"], waves["i(vipv)"]), (waves["v(avin)"], waves["i(via)"])]
-            found["efficiency_pct"] = measure.efficiency(time, inputs, [(waves["v(vout)"], waves["i(vld)"])], start, end)
+            # In an earlier run at tt the inductor's mean current rose from 97.8 to 100.2 mA across the window
+            # as the output filter still swung, and the plain ratio read 93.39% where the cycles gave 92.4%.
+            stored = measure.storage_rate(time, [(COUT, waves["v(vout)"])], [(INDUCTOR, waves["i(vil)"])], start, end)
+            found["efficiency_pct"] = measure.efficiency(time, inputs, [(waves["v(vout)"], waves["i(vld)"])], start, end,
+                                                         stored)
+            found["stored_mw"] = stored * 1e3
             found["ictl_ma"] = measure.average(time, waves["i(via)"], start, end) * 1e3
             found["idrive_ma"] = measure.average(time, waves["i(vipv)"], start, end) * 1e3
         else:

@@ -118,13 +118,34 @@ def average(time, value, start, stop):
     return float(np.sum(np.diff(points) * (values[1:] + values[:-1]) / 2) / (stop - start))
 
 
-def efficiency(time, inputs, outputs, start, stop):
-    """Output power over input power in percent; inputs and outputs are lists of (voltage, current into the load or out of the source)."""
+def efficiency(time, inputs, outputs, start, stop, stored=0.0):
+    """Output power over input power in percent; inputs and outputs are lists of (voltage, current into the load or out of the source).
+
+    stored is the power that went into the filter's capacitors and inductors over the window
+    (storage_rate); it is taken off the input, because in steady state it would not be drawn.
+    """
     power_in = sum(average(time, volts * amps, start, stop) for volts, amps in inputs)
     power_out = sum(average(time, volts * amps, start, stop) for volts, amps in outputs)
     if power_in <= 0:
         raise WaveError(f"input power {power_in:g} W is not positive")
-    return 100 * power_out / power_in
+    if power_in - stored <= 0:
+        raise WaveError(f"input power {power_in:g} W less {stored:g} W stored is not positive")
+    return 100 * power_out / (power_in - stored)
+
+
+def storage_rate(time, capacitors, inductors, start, stop):
+    """Mean power into stored energy from start to stop: (C, voltage) and (L, current) pairs, read at both ends.
+
+    Taken between two like points of the switching cycle, the ripple drops out, and what is left is
+    the slow swing of the output filter that a window of a few cycles would count as loss or as gain.
+    """
+    if not stop > start:
+        raise WaveError(f"a window from {start:g} to {stop:g} s holds no time")
+    energy = 0.0
+    for value, wave in capacitors + inductors:
+        first, last = np.interp([start, stop], time, wave)
+        energy += 0.5 * value * (last ** 2 - first ** 2)
+    return energy / (stop - start)
 
 
 def deviation(time, value, start, stop, reference):

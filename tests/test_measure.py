@@ -56,6 +56,33 @@ def test_efficiency_needs_input_power():
         measure.efficiency(time, [(zero, zero)], [(zero + 1.2, zero + 0.1)], 0, 1e-6)
 
 
+def test_efficiency_takes_the_stored_power_off_the_input():
+    # 1 W in and 0.8 W out, while 0.1 W charges the filter: 0.8 / 0.9
+    time = np.linspace(0, 1e-6, 11)
+    one = np.ones_like(time)
+    value = measure.efficiency(time, [(one, one)], [(one, one * 0.8)], 0, 1e-6, stored=0.1)
+    assert value == pytest.approx(100 * 0.8 / 0.9)
+    assert measure.efficiency(time, [(one, one)], [(one, one * 0.8)], 0, 1e-6, stored=-0.1) == pytest.approx(100 * 0.8 / 1.1)
+    with pytest.raises(measure.WaveError, match="stored"):
+        measure.efficiency(time, [(one, one)], [(one, one * 0.8)], 0, 1e-6, stored=1.0)
+
+
+def test_storage_rate_of_a_charging_capacitor_and_a_falling_inductor_current():
+    # 2.2 uF from 1.2 to 1.201 V and 1 uH from 0.1 to 0.098 A over 2 us
+    time = np.linspace(0, 2e-6, 21)
+    volts = np.linspace(1.2, 1.201, 21)
+    amps = np.linspace(0.1, 0.098, 21)
+    expected = (0.5 * 2.2e-6 * (1.201 ** 2 - 1.2 ** 2) + 0.5 * 1e-6 * (0.098 ** 2 - 0.1 ** 2)) / 2e-6
+    assert measure.storage_rate(time, [(2.2e-6, volts)], [(1e-6, amps)], 0, 2e-6) == pytest.approx(expected)
+    assert measure.storage_rate(time, [(2.2e-6, volts[::-1])], [], 0, 2e-6) < 0
+
+
+def test_storage_rate_needs_a_window():
+    time = np.linspace(0, 1e-6, 11)
+    with pytest.raises(measure.WaveError, match="no time"):
+        measure.storage_rate(time, [(1e-6, time)], [], 1e-6, 1e-6)
+
+
 def test_whole_cycles_start_and_end_on_rising_edges(sawtooth):
     start, stop = measure.whole_cycles(sawtooth["time"], sawtooth["v(ramp)"], 1.0, 0.0, 2.5e-6)
     assert start == pytest.approx(120e-9, abs=1e-10)

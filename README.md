@@ -39,29 +39,29 @@ The power-up runs (`make powerup`, extracted core) start just after pgood with t
 
 ## Results
 
-The core is simulated from its extracted netlist in every bench that uses it (convert, light_load, load_step, startup, sawtooth and gm_drift); the other blocks are schematics. The converter rows come from the clean-clone .ci/run of 2026-12-23 (`signoff run signoff/bodrail.toml`), and the block rows from a `signoff sim` run of every block bench on the same netlists that day. A blank cell is a corner that the row does not take, and a dash is a run that gave no figure, for the reason in signoff/pending. Rows below the stretch rows are the project's own, from the block budgets of the plan.
+The core is simulated from its extracted netlist in every bench that uses it (convert, light_load, load_step, startup, sawtooth and gm_drift); the other blocks are schematics. Every row comes from the clean-clone .ci/run of commit a6036cd on 2026-12-23 (`signoff run signoff/bodrail.toml`); the block rows gave the same figures as the `signoff sim` run of every block bench made earlier that day. The efficiency row is that run's waveforms read again by the present scripts/converter.py, which takes the power stored in the output filter over the window off the input (design notes, efficiency read while the output filter still swung); the run itself printed the plain ratio, 92.40, 90.37, 92.35 and 92.73%. A blank cell is a corner that the row does not take, and a dash is a run that gave no figure, for the reason in signoff/pending. Rows below the stretch rows are the project's own, from the block budgets of the plan.
 
 | Row | Limit | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
-| regulation_tt | 1.176 to 1.224 V | 1.2007 |  |  |  |
-| regulation | 1.176 to 1.224 V | 1.2007 | 1.2007 | 1.1995 | 1.2003 |
-| vout_40ma | 1.176 to 1.224 V | 1.1997 | 1.2005 | – | 1.2004 |
-| vout_125ma | 1.176 to 1.224 V | 1.2006 | 1.2016 | – | 1.2003 |
-| vout_40ma_mismatch | 1.176 to 1.224 V | 1.1977 to 1.2017 in samples 2 to 8; no figure in sample 1 |  |  |  |
-| vout_125ma_mismatch | 1.176 to 1.224 V | 1.1979 to 1.2024 in samples 2 to 8; no figure in sample 1 |  |  |  |
-| efficiency | at least 70 % | 93.39 | 91.72 | 92.75 | 92.90 |
-| switching_frequency | 3.2 to 4.8 MHz | 3.924 | 3.944 | 3.991 | 4.058 |
+| regulation_tt | 1.176 to 1.224 V | 1.2003 |  |  |  |
+| regulation | 1.176 to 1.224 V | 1.2003 | 1.1989 | 1.1990 | 1.2003 |
+| vout_40ma | 1.176 to 1.224 V | 1.1993 | 1.2019 | 1.2002 | 1.1995 |
+| vout_125ma | 1.176 to 1.224 V | 1.2006 | 1.2016 | 1.2000 | 1.2004 |
+| vout_40ma_mismatch | 1.176 to 1.224 V | 1.1970 to 1.2017 over 8 samples |  |  |  |
+| vout_125ma_mismatch | 1.176 to 1.224 V | 1.1978 to 1.2025 over 8 samples |  |  |  |
+| efficiency | at least 70 % | 92.49 | 91.17 | 93.22 | 92.83 |
+| switching_frequency | 3.2 to 4.8 MHz | 3.924 | 3.945 | 3.990 | 4.058 |
 | gm_drift | at most 500 ppm/C | 64.95 | 96.24 |  | 83.99 |
-| step_deviation | at most 60 mV | 30.36 | 36.40 | – | 28.68 |
-| step_recovery | at most 20 us | 2.94 | 3.58 | – | 2.66 |
-| reverse_current | at most 30 mA | 4.40 | – | – | – |
+| step_deviation | at most 60 mV | 31.83 | 36.51 | 36.77 | 27.98 |
+| step_recovery | at most 20 us | 3.03 | 3.54 | 3.93 | 2.56 |
+| reverse_current | at most 30 mA | 4.39 | 4.40 | 4.75 | 4.34 |
 | controller_current | at most 1 mA | 0.639 |  |  |  |
 | error_ota_offset | at most 1.5 mV | sigma 0.853 over 30 samples |  |  |  |
 | bias_startup | at least 1 uA | 10.09 | 11.16 | 6.89 | 9.08 |
 | loop_phase_margin | at least 45 deg | – | – | – | – |
 | model_agreement | at most 6 mV | – | – | – | – |
 | gm_drift_stretch (stretch) | at most 150 ppm/C | 64.95 | 96.24 |  | 83.99 |
-| efficiency_stretch (stretch) | at least 80 % | 93.39 |  |  |  |
+| efficiency_stretch (stretch) | at least 80 % | 92.49 |  |  |  |
 | pwm_delay_low | at most 10 ns | 7.27 | 7.14 | 9.02 | 6.94 |
 | pwm_delay_high | at most 10 ns | 7.40 | 7.76 | 9.37 | 6.93 |
 | min_on_time | at most 20 ns | 12.59 | 16.32 | 14.70 | 9.85 |
@@ -91,11 +91,11 @@ The core is simulated from its extracted netlist in every bench that uses it (co
 
 signoff/core.toml passed (SIGNOFF PASS) with DRC, LVS, the extraction and gm_drift_extracted at 64.95, 96.24 and 83.99 ppm/C (tt, slow_hot, fast_cold).
 
-The power devices see more than their rating. In the convert runs the largest VDS on the power PMOS is 4.33 at tt, 4.05 at slow_hot and slow_cold and 4.61 at fast_cold, and the largest gate-to-drain voltage 4.38 V (fast_cold) V, reached when sw undershoots to about -1.05 V in the dead time, and VGS stays at the supply. The kit rates the hv devices at 3.3 V.
+The power devices see more than their rating. In the convert runs of the same CI run the largest VDS on the power PMOS is 4.33 V at tt, 4.04 V at slow_hot, 4.06 V at slow_cold and 4.59 V at fast_cold, and the largest gate-to-drain voltage 4.36 V (fast_cold), reached when sw undershoots to -0.99 to -1.05 V in the dead time, while VGS stays at the supply. At 10 mA (light_load) the PMOS sees at most 4.32 V (fast_cold). The kit rates the hv devices at 3.3 V.
 
 ### Load release
 
-The 125 to 40 mA release (`make release`, extracted core) peaked at 1.2324 V at slow_hot and had not settled after 18 us (Vout moved 3.98 mV in the last 2 us), because the loop returns in DCM at its lowest duty. A first 12 us run at tt peaked at 1.227 V. The runs at slow_cold, fast_cold and over the mismatch samples were not made. Both are listed in signoff/pending.
+The 125 to 40 mA release (`make release`, extracted core, made with the earlier start at the clock edge) peaked at 1.2324 V at slow_hot and had not settled after 18 us (Vout moved 3.98 mV in the last 2 us), because the loop returns in DCM at its lowest duty. A first 12 us run at tt peaked at 1.227 V. The runs at slow_cold, fast_cold and over the mismatch samples were not made. Both are listed in signoff/pending.
 
 ### Crossings
 
@@ -121,7 +121,7 @@ The 125 to 40 mA release (`make release`, extracted core) peaked at 1.2324 V at 
 
 ### CPU time
 
-CPU times are user plus system time on one thread for each run, as the converter benches print them (cpu_seconds) in the CI run of 2026-12-23, with eight runs sharing eight cores. convert took 446 s (slow_hot) to 603 s (fast_cold), and load_step 1127 s (slow_hot) to 1623 s (fast_cold), trim search, operating point and first run included. That is over the 4 minutes planned for each run, and the 12 load_step runs alone take about 4 CPU hours, so CI is over its 150 CPU minutes (signoff/pending: converter_cpu, ci_cpu). light_load took 994 s at tt. The clean-clone .ci/run took 441 CPU minutes (26,399 s user and 74 s system) and 62.6 minutes of wall time on 8 cores, with the verdicts SIGNOFF OPEN for bodrail and SIGNOFF PASS for the core.
+CPU times are user plus system time on one thread for each run, as the converter benches print them (cpu_seconds) in the CI run of a6036cd, with eight runs sharing eight cores; each includes the trim search, the operating point and the first runs. convert took 410 s (slow_hot) to 566 s (fast_cold), load_step 1,068 s (slow_hot) to 1,610 s (slow_cold) at the corners and 1,101 to 1,178 s in the 8 samples, and light_load, which makes two first runs at 10 mA, 1,000 s (slow_hot) to 1,282 s (fast_cold). That is over the 4 minutes planned for each run, and the 12 load_step runs alone take about 3.9 CPU hours, so CI is over its 150 CPU minutes (signoff/pending: converter_cpu, ci_cpu). The clean-clone .ci/run took 407 CPU minutes (24,365 s user and 64 s system) and 54.0 minutes of wall time on 8 cores, with the verdicts SIGNOFF OPEN for bodrail (41 of 43 rows met; the two open rows wait for the model) and SIGNOFF PASS for the core.
 
 ## Layout
 
