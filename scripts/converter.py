@@ -101,7 +101,6 @@ PROBE = 1.5e-6
 # In DCM the mean current grows with the square of the on-time, and the first run's current came out at a
 # fifth of the load at 10 mA (slow_hot, slow_cold, fast_cold), too far for one correction: while the last
 # cycles run in DCM this far off, a second run from the corrected vc is made and the two runs give vc.
-PROBE_PASSES = 2
 PROBE_BAND = 0.1
 RAMP_SPAN = 0.6e-6
 # a cycle that spends this share of its time with the inductor current near zero is taken as DCM
@@ -380,23 +379,26 @@ def settled_start(env, name, code, ramp, held):
     bench = BENCHES[name]
     vdd = float(env["vdd"])
     load = bench["load"][0][1]
-    vc, levels, points = control_voltage(vdd, load, ramp), ramp, []
-    for count in range(1, PROBE_PASSES + 1):
-        holds = start_values(held, levels, vc, VOUT)
-        waves, _ = transient(env, name, f"{name}_probe{count}", code, [(0, load)], holds, PROBE)
-        table = cycle_table(waves, vdd)
-        if len(table) < 4:
-            raise BenchError(f"first run {count} of {name} shows {len(table)} whole cycles in {PROBE * 1e6:g} us")
-        levels = corner_ramp(waves)
-        last = table[-2:]
-        points.append((sum(cycle[1] for cycle in last) / 2, sum(cycle[2] for cycle in last) / 2))
-        if count > 1:
-            return secant_control(points[-2], points[-1], load), levels, count
-        slope = (levels[1] - levels[0]) * TARGET_HZ
-        vc = corrected_control(last, load, vdd, slope)
-        if not needs_another(last, load):
-            break
-    return vc, levels, count
+    first = probe(env, name, code, held, ramp, control_voltage(vdd, load, ramp), 1)
+    slope = (first["levels"][1] - first["levels"][0]) * TARGET_HZ
+    vc = corrected_control(first["last"], load, vdd, slope)
+    if not needs_another(first["last"], load):
+        return vc, first["levels"], 1
+    second = probe(env, name, code, held, first["levels"], vc, 2)
+    return secant_control(first["point"], second["point"], load), second["levels"], 2
+
+
+def probe(env, name, code, held, ramp, vc, count):
+    """One short first run: its ramp levels, its last two cycles and their mean (vc, inductor current)."""
+    vdd = float(env["vdd"])
+    load = BENCHES[name]["load"][0][1]
+    waves, _ = transient(env, name, f"{name}_probe{count}", code, [(0, load)], start_values(held, ramp, vc, VOUT), PROBE)
+    table = cycle_table(waves, vdd)
+    if len(table) < 4:
+        raise BenchError(f"first run {count} of {name} shows {len(table)} whole cycles in {PROBE * 1e6:g} us")
+    last = table[-2:]
+    point = (sum(cycle[1] for cycle in last) / len(last), sum(cycle[2] for cycle in last) / len(last))
+    return {"levels": corner_ramp(waves), "last": last, "point": point}
 
 
 def needs_another(cycles, load):
@@ -467,7 +469,7 @@ def figures(name, waves, vdd):
             inputs = [(waves["v(pvin)"], waves["i(vipv)"]), (waves["v(avin)"], waves["i(via)"])]
             # In an earlier run at tt the inductor's mean current rose from 97.8 to 100.2 mA across the window
             # as the output filter still swung, and the plain ratio read 93.39% where the cycles gave 92.4%.
-            stored = measure.storage_rate(time, [(COUT, waves["v(vout)"])], [(INDUCTOR, waves["i(vil)"])], start, end)
+            stored = measure.storage_rate(time, [(COUT, waves["v(vout)"]), (INDUCTOR, waves["i(vil)"])], start, end)
             found["efficiency_pct"] = measure.efficiency(time, inputs, [(waves["v(vout)"], waves["i(vld)"])], start, end,
                                                          stored)
             found["stored_mw"] = stored * 1e3

@@ -133,8 +133,8 @@ def efficiency(time, inputs, outputs, start, stop, stored=0.0):
     return 100 * power_out / (power_in - stored)
 
 
-def storage_rate(time, capacitors, inductors, start, stop):
-    """Mean power into stored energy from start to stop: (C, voltage) and (L, current) pairs, read at both ends.
+def storage_rate(time, stores, start, stop):
+    """Mean power into stored energy from start to stop: (C, voltage) or (L, current) pairs, read at both ends.
 
     Taken between two like points of the switching cycle, the ripple drops out, and what is left is
     the slow swing of the output filter that a window of a few cycles would count as loss or as gain.
@@ -142,7 +142,7 @@ def storage_rate(time, capacitors, inductors, start, stop):
     if not stop > start:
         raise WaveError(f"a window from {start:g} to {stop:g} s holds no time")
     energy = 0.0
-    for value, wave in capacitors + inductors:
+    for value, wave in stores:
         first, last = np.interp([start, stop], time, wave)
         energy += 0.5 * value * (last ** 2 - first ** 2)
     return energy / (stop - start)

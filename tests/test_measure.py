@@ -73,14 +73,14 @@ def test_storage_rate_of_a_charging_capacitor_and_a_falling_inductor_current():
     volts = np.linspace(1.2, 1.201, 21)
     amps = np.linspace(0.1, 0.098, 21)
     expected = (0.5 * 2.2e-6 * (1.201 ** 2 - 1.2 ** 2) + 0.5 * 1e-6 * (0.098 ** 2 - 0.1 ** 2)) / 2e-6
-    assert measure.storage_rate(time, [(2.2e-6, volts)], [(1e-6, amps)], 0, 2e-6) == pytest.approx(expected)
-    assert measure.storage_rate(time, [(2.2e-6, volts[::-1])], [], 0, 2e-6) < 0
+    assert measure.storage_rate(time, [(2.2e-6, volts), (1e-6, amps)], 0, 2e-6) == pytest.approx(expected)
+    assert measure.storage_rate(time, [(2.2e-6, volts[::-1])], 0, 2e-6) < 0
 
 
 def test_storage_rate_needs_a_window():
     time = np.linspace(0, 1e-6, 11)
     with pytest.raises(measure.WaveError, match="no time"):
-        measure.storage_rate(time, [(1e-6, time)], [], 1e-6, 1e-6)
+        measure.storage_rate(time, [(1e-6, time)], 1e-6, 1e-6)
 
 
 def test_whole_cycles_start_and_end_on_rising_edges(sawtooth):

@@ -121,7 +121,7 @@ The 125 to 40 mA release (`make release`, extracted core, made with the earlier 
 
 ### CPU time
 
-CPU times are user plus system time on one thread for each run, as the converter benches print them (cpu_seconds) in the CI run of a6036cd, with eight runs sharing eight cores; each includes the trim search, the operating point and the first runs. convert took 410 s (slow_hot) to 566 s (fast_cold), load_step 1,068 s (slow_hot) to 1,610 s (slow_cold) at the corners and 1,101 to 1,178 s in the 8 samples, and light_load, which makes two first runs at 10 mA, 1,000 s (slow_hot) to 1,282 s (fast_cold). That is over the 4 minutes planned for each run, and the 12 load_step runs alone take about 3.9 CPU hours, so CI is over its 150 CPU minutes (signoff/pending: converter_cpu, ci_cpu). The clean-clone .ci/run took 407 CPU minutes (24,365 s user and 64 s system) and 54.0 minutes of wall time on 8 cores, with the verdicts SIGNOFF OPEN for bodrail (41 of 43 rows met; the two open rows wait for the model) and SIGNOFF PASS for the core.
+CPU times are user plus system time on one thread for each run, as the converter benches print them (cpu_seconds) in the CI run of a6036cd, with eight runs sharing eight cores; each includes the trim search, the operating point and the first runs. convert took 410 s (slow_hot) to 566 s (fast_cold), load_step 1,068 s (slow_hot) to 1,610 s (slow_cold) at the corners and 1,101 to 1,178 s in the 8 samples, and light_load, which makes two first runs at 10 mA, 1,000 s (slow_hot) to 1,282 s (fast_cold). At tt, convert took 457 s, load_step 1,136 s and light_load 1,153 s. That is over the 4 minutes planned for each run, and the 12 load_step runs alone take about 3.9 CPU hours, so CI is over its 150 CPU minutes (signoff/pending: converter_cpu, ci_cpu). The clean-clone .ci/run took 407 CPU minutes (24,365 s user and 64 s system) and 54.0 minutes of wall time on 8 cores, with the verdicts SIGNOFF OPEN for bodrail (41 of 43 rows met; the two open rows wait for the model) and SIGNOFF PASS for the core.
 
 ## Layout
 
