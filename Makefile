@@ -60,7 +60,7 @@ layout_png: layout
 
 # Runs kept out of CI (runs/extra.toml); the README records what they gave. Each bench runs on one
 # core per corner; JOBS sets how many run at once.
-.PHONY: release powerup crossings
+.PHONY: release powerup crossings por_vref
 JOBS ?= 4
 CORNERS := tt,slow_hot,slow_cold,fast_cold
 CROSSINGS := ff_hot_low,ss_bcs_hot,ff_wcs_cold
@@ -72,5 +72,38 @@ release: extracted
 powerup: extracted
 	signoff sim runs/extra.toml powerup powerup_static --corner $(CORNERS) --samples 0 -j $(JOBS) --out build/powerup
 
+por_vref: extracted
+	signoff sim runs/extra.toml por_vref --corner $(CORNERS) --samples 0 --at vr=0.05,0.1,0.15,0.2 -j $(JOBS) --out build/por_vref
+
 crossings: extracted
 	signoff sim runs/extra.toml $(BLOCK_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings
+
+# Datasheet plots (scripts/plots.py) from transistor runs kept out of CI. Only these targets need
+# matplotlib, which CI never installs (requirements-plots.txt). `make plots` redraws all five from
+# the runs already in build/ and fails on a run that is missing.
+.PHONY: efficiency load_step_png startup_png model_png plots
+EFFICIENCY_BENCHES := $(foreach load,10 25 40 70 100 125,efficiency_$(load)ma)
+
+efficiency: extracted
+	signoff sim runs/extra.toml $(EFFICIENCY_BENCHES) --corner tt --samples 0 -j $(JOBS) --out build/efficiency
+	$(PYTHON) scripts/plots.py efficiency build/efficiency doc/efficiency.png
+
+load_step_png: extracted
+	signoff sim signoff/bodrail.toml load_step --corner tt --samples 0 --out build/plots_load_step
+	$(PYTHON) scripts/plots.py load_step build/plots_load_step doc/load_step.png
+
+startup_png: extracted
+	signoff sim runs/extra.toml startup_waves --corner tt --samples 0 --out build/plots_startup
+	$(PYTHON) scripts/plots.py startup build/plots_startup doc/reference_startup.png
+
+model_png: extracted
+	signoff sim signoff/bodrail.toml model --corner tt,slow_hot,fast_cold -j $(JOBS) --out build/plots_model
+	$(PYTHON) scripts/plots.py bode build/plots_model doc/bode.png
+	$(PYTHON) scripts/plots.py frequency build/plots_model doc/frequency_temperature.png
+
+plots:
+	$(PYTHON) scripts/plots.py efficiency build/efficiency doc/efficiency.png
+	$(PYTHON) scripts/plots.py load_step build/plots_load_step doc/load_step.png
+	$(PYTHON) scripts/plots.py startup build/plots_startup doc/reference_startup.png
+	$(PYTHON) scripts/plots.py bode build/plots_model doc/bode.png
+	$(PYTHON) scripts/plots.py frequency build/plots_model doc/frequency_temperature.png

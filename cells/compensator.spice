@@ -16,19 +16,25 @@ xrb4 b3 agnd agnd rppd w=2u l=483.4u b=0
 * error amplifier
 xota avin agnd vref inn vc ib ota_fc
 
-* integrator and first zero, 130 kHz
-* The integrator (Rtop C1 near 0.9 us) must carry vc through the DCM to CCM duty jump of a
-* 40 to 125 mA step, about 0.13 V, within a few microseconds. With 14 pF (zero at 50 kHz) it
-* took over 10 us and the load step ran past its recovery window.
-xr2 vc boost agnd rppd w=1u l=1346u b=0
-xc1 boost inn cap_cmim w=48u l=48u
+* integrator and first zero
+* Rtop (C1 + C2) near 1.3 us integrates at about 120 kHz, and R2 C1 puts the first zero near 55 kHz.
+* The zeros are split, one well below the 107 kHz LC resonance and one well above it: with both near
+* 125 kHz the DCM loop at 10 mA crossed near 50 kHz with 43 deg, and 40 deg at fast_cold, where the
+* passives move the zeros 25% up. The integrator still carries vc through the DCM to CCM jump of a
+* 40 to 125 mA step (about 0.11 V) in a few microseconds. Integrating at 83 kHz, the step dipped
+* 45 mV at slow_cold and had not settled 9.5 us later.
+xr2 vc boost agnd rppd w=1u l=2102u b=0
+xc1 boost inn cap_cmim w=58.95u l=58.95u
 
-* high-frequency pole, 2.6 MHz
-xc2 vc inn cap_cmim w=10.75u l=10.75u
+* high-frequency pole, near 2.1 MHz with ota_fc's own roll-off
+* C2 also holds vc against the ramp's reset, which kicks vc down through pwm_comp's input pair
+* just before each clock. With 69 fF the kick reached 100 mV at fast_cold, vc sat below the
+* ramp valley as each pulse began, and the 10 mA load ran at the 10 ns minimum on-time.
+xc2 vc inn cap_cmim w=9.35u l=9.35u
 
-* second zero 120 kHz, pole 3 MHz
-xr3 fb n3 agnd rppd w=1u l=40.3u b=0
-xc3 n3 inn cap_cmim w=58u l=58u
+* second zero near 200 kHz, pole near 8 MHz to give back the phase that C2 takes
+xr3 fb n3 agnd rppd w=1u l=23.2u b=0
+xc3 n3 inn cap_cmim w=45.7u l=45.7u
 
 * vc held at agnd while por_n is low
 xmip hold por_n avin avin sg13_hv_pmos w=1u l=0.5u ng=1

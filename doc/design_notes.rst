@@ -123,7 +123,7 @@ Extracted core ran at 3.31 MHz
    The first extraction of the drawn core gave 3.31 MHz at code 4 where the schematic gives 4.02 MHz: the integrator node carries about 1 pF of wiring and junction capacitance that the schematic's estimated wire load underrated. The integrator's main capacitor went from 26.8 to 22.5 um square in the schematic and in the layout script alike, which gives 4.016 MHz at code 4 on the extracted core (sawtooth bench, extracted, tt).
 
 Load step with the first compensator
-   With R2 C1 of 3.45 us the integrator took more than 10 us to make the jump from the DCM to the CCM duty, and with droop it overshot. droop's current into vc or into boost (the top of C1) collapsed vc, because ota_fc absorbs a current into its output through R2, or kicks vc by R2 times the current. Fix: droop now drives a floating current of 0.3 uA across C1 (into boost, out of the OTA's inverting node), and the network is R2 = 350 kOhm, C1 = 3.45 pF, C3 = 5.05 pF, which puts both zeros near 125 kHz and the poles near 2.6 and 3 MHz. In 20 us load_step runs at tt (schematic) the dip went to 1.1696 V with droop (30 mV) and 1.1659 V without it, Vout came within 1% about 3 us after the step and overshot to 1.2154 V with droop. The averaged model of the loop puts the CCM crossover near 475 kHz with 53 deg, and the DCM loop at 10 mA at 44 deg.
+   With R2 C1 of 3.45 us the integrator took more than 10 us to make the jump from the DCM to the CCM duty, and with droop it overshot. droop's current into vc or into boost (the top of C1) collapsed vc, because ota_fc absorbs a current into its output through R2, or kicks vc by R2 times the current. Fix: droop now drives a floating current of 0.3 uA across C1 (into boost, out of the OTA's inverting node), and the network is R2 = 350 kOhm, C1 = 3.45 pF, C3 = 5.05 pF, which puts both zeros near 125 kHz and the poles near 2.6 and 3 MHz. In 20 us load_step runs at tt (schematic) the dip went to 1.1696 V with droop (30 mV) and 1.1659 V without it, Vout came within 1% about 3 us after the step and overshot to 1.2154 V with droop. A hand calculation of the averaged loop, made before the model existed, put the CCM crossover near 475 kHz with 53 deg and the DCM loop at 10 mA at 44 deg.
 
 droop trip spread
    The shared ota_dp gave a trip sigma of 2.3 mV. droop now has its own trip pair (80u/4u at a gm/Id of about 9 /V with long loads), which gives 0.67 mV sigma over 30 samples at tt (droop_trip, schematic), and its gate threshold sits at fb = 1.182 V, below the lowest steady Vout.
@@ -166,3 +166,24 @@ Efficiency read while the output filter still swung
 
 Where the converter transient spends its time
    A 1.5 us probe run at tt (extracted core, ngspice `rusage all`, one thread) took 91.6 s: 7,944 accepted and 3,282 rejected time points, 39,731 Newton iterations, 55 s loading devices, 21 s factoring and 4 s solving. The matrix has 2,662 nodes, 2,051 of them the seven internal nodes of each of the 293 PSP instances (bulk network, source, drain, gate resistance and noise nodes), because the kit's hv model has non-zero rgo, rbulko and rjunso. About 1,100 of the 1,290 points of each period lie within 5 ns of the two power edges, at steps of 4 to 15 ps. Comparing the local third derivative of every node with its tolerance, the points are set by the truncation error of the internal source, bulk and gate nodes of the driver, zc_latch, deadtime and power NMOS devices. itl4 = 30, abstol = 1e-10 and vntol = 1e-5 changed the point count by less than 1%, so the step follows the charge truncation, not Newton failures; trtol = 10 took 12% fewer points, chgtol = 1e-13 stopped on a tiny timestep at 59 ns, and KLU refused the .ic of inner nodes of the rppd strings (the divider's six first), and a deck holding part of the .ic list was still in its operating point after 60 s, where the default solver needs 8 s. None of these is taken up, and converter_cpu and ci_cpu stay in signoff/pending.
+
+Third cut: the loop model and the start-up order
+------------------------------------------------
+
+The runs below are `signoff sim` runs of 2026-12-24 with the core extracted and the other blocks as schematics. The model figures are from the model bench (scripts/model_bench.py), which fits the compensator's AC run at the corner and computes the averaged loop.
+
+Phase margin under 45 deg in the model
+   With the network of the second cut (R2 350 kOhm, C1 3.45 pF, C3 5.05 pF) the model gave 42.9 deg at tt, 44.9 at slow_hot, 43.7 at slow_cold and 39.9 at fast_cold, each at 10 mA in DCM, and 42.8 deg at fast_cold at 100 mA. The DCM loop crossed at 43 to 58 kHz, below both zeros (113 and 141 kHz at tt), so they gave it only 43 deg of lead. In DCM the loop gain above the stage's pole goes as the integrator's speed over f squared, and in CCM above the resonance as the integrator's speed over the product of the zeros. For a fixed CCM crossover, scaling the zeros and the integrator together therefore leaves the DCM crossover at the same fraction of the zeros and the margin unchanged. What helps is splitting the zeros, one well below the 107 kHz resonance and one well above it, because two unequal zeros lead more at the DCM crossover for the same product. A search over the integrator, the zeros and the poles, made with the model's functions and the stage figures of the four corners in a scratch script that was not kept, gave the two networks tried here.
+
+   First attempt, integrator 83 kHz, zeros 45 and 169 kHz, poles near 2 MHz (R2 474 kOhm, C1 7.36 pF, C3 3.65 pF): 52.1, 53.4, 51.8 and 48.6 deg. The load step at tt dipped to 1.1605 V and at slow_cold to 1.1549 V (45 mV), 2 to 3 us after the step, because vc climbed towards the CCM duty at half the former speed, and neither run settled by 14 us (Vout moved 2.13 and 5.34 mV in the last 2 us).
+
+   Second attempt: integrator 118 kHz, zeros 55 and 200 kHz, poles near 2.5 MHz (R2 547 kOhm, C1 5.22 pF, C2 69 fF, R3 12.1 kOhm, C3 3.14 pF): 52.0, 54.4, 53.0 and 48.6 deg, and 55.8 deg at 100 mA at tt. At tt the step dipped 29.8 mV and recovered in 3.51 us (31.8 mV and 3.03 us before). At slow_cold it dipped 35.4 mV, but the slow tail of the lower first zero still moved Vout by 2.45 mV in the 2 us before 14 us. light_load at fast_cold gave no figure: both first runs ran every pulse at the 9.9 ns minimum on-time and carried 2.0 mA, so the two could not give a start. The ramp's reset, just before each clock, kicks vc down by about 100 mV through pwm_comp's input pair, and with C2 at 69 fF vc sat below the ramp valley as each pulse began.
+
+   Third attempt, adopted: the second with C2 at 131 fF, which holds vc against the kick, and R3 at 6 kOhm, which moves the R3 C3 pole up to give back the phase that the larger C2 takes (C2 alone gave 44.96 deg at fast_cold at 100 mA). The model gives 51.2, 53.4, 52.1 and 46.6 deg (tt, slow_hot, slow_cold, fast_cold), the least at 10 mA except at fast_cold, where it is at 100 mA, and 52.6 deg at 100 mA at tt. load_step now runs to 16 us for the tail of the lower first zero. At tt convert gave 1.2010 V, 92.54% and 3.924 MHz with 136 mV of ripple on vc (133 mV before).
+
+pgood never rose with vref at 0 V
+   The start-up order asked the host to hold vref at 0 V until pgood rose. The sawtooth's thresholds are fractions of its reference buffer's output, 2.5 vref, so with vref at 0 V the ramp sits still, no clock pulse comes, and por, which counts clock pulses, never releases. With vref held at one level (bench/por_vref.sp, make por_vref), por stayed low at 0.05 V at all four corners and at 0.1 V at slow_hot, and released at 0.15 V and above at all four. The host now raises vref to 0.2 V with VIN and ramps it from there after pgood (README, start-up). The power-up runs with this order are not made yet.
+
+Noise of the rppd resistors
+   The kit's rppd is an r3_cmc device, and ngspice's .noise lists each one's body and end contributions. In the compensator's own noise at vc from 10 Hz to 2 MHz, the rppd resistors give 1.0 to 1.3% of the power over the corners (model bench, adopted network); ota_fc's input pair and folding sinks give most of the rest. The model carries the compensator's noise, referred to fb, through the closed loop to Vout. This is an estimate only, because ngspice has no periodic noise analysis and the switching stages add nothing to it.
+

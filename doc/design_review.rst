@@ -24,12 +24,12 @@ First reading
      - Type-III zeros at the 107 kHz resonance leave 41 deg of phase margin at tt and 27 deg at fast_cold, where both passives are 10% low and the zeros move 23% up.
      - high
      - Zeros near 0.55 of the resonance, poles near 1 and 2 MHz, top resistor near 250 kOhm, the model fed with ota_fc's measured Gm and output resistance.
-     - loop_phase_margin (model bench, later); ota_fc_ac bench (exists) gives Gm and output resistance.
+     - loop_phase_margin (model bench) at every corner, with ota_fc's gain and output resistance measured in the same run.
    * - 3
      - At 10 mA the DCM loop crosses near 20 kHz, below the zeros, with about 25 deg of margin.
      - medium
      - The model reports the margin at 10, 40, 100 and 125 mA; the first zero may be split off for the DCM loop.
-     - The model's margin figures (later); light_load settle check (exists).
+     - The model bench prints the margin at each of the four loads, and its worst is loop_phase_margin; light_load settle check.
    * - 4
      - NMOS-input comparators see vc between 0.55 and 0.9 V, below their common-mode floor, so pwm_comp starves at light load.
      - high
@@ -58,7 +58,7 @@ First reading
    * - 9
      - A 4-step trim spans 1.35:1 where the corners need 1.49:1, leaving fast_cold 2% from the frequency limit.
      - medium
-     - 3-bit trim of the integrator capacitor, 4.0 MHz at code 4, found by bisection at 27 C and 3.3 V.
+     - 3-bit trim of the integrator capacitor, 4.0 MHz at code 4, found at 27 C and 3.3 V from one run at code 4, the geometric step and one neighbour.
      - switching_frequency (convert bench, exists) at every corner.
    * - 10
      - gm R of a beta multiplier moves with inversion level, so matching the integrator pair to the reference copies the drift instead of cancelling it (290 to 460 ppm/C at moderate inversion).
@@ -74,7 +74,7 @@ First reading
      - The hv devices are rated 3.3 V VDS. At 3.6 V the off PMOS sees 4.3 to 4.45 V during dead time, and a DCM turn-off rings sw into the PMOS body diode.
      - medium
      - convert and light_load print the largest VDS, VGS and VGD of the power devices and their final drivers.
-     - Stress figures of convert and light_load (exist) at fast_cold; the datasheet (later).
+     - Stress figures of convert and light_load at every corner; the datasheet's absolute ratings.
 
 Cases worked that held: the maximum duty at slow_hot, 3.0 V and 125 mA (vc near 1.0 V, inside the ramp), the minimum on-time at fast_cold, 3.6 V and 10 mA (25 to 26 ns needed), efficiency (about 84% at slow_hot), controller current, Vout accuracy with divider legs of 460 um2 or more, and the capacitor area.
 
@@ -96,22 +96,22 @@ A second reading of the plan, also without simulation, raised four more cases.
      - After a release from 125 to 40 mA, Vout falls back at up to 18 mV/us while still above 1.2 V. fb then lies below its own slow copy by more than the step, so droop trips and pushes vc towards the CCM duty, possibly as a limit cycle.
      - high
      - droop adds charge only while the divided fb is also below vref.
-     - The droop_release row (droop_trip bench, exists) holds the current into vc to 0.1 uA while fb falls back towards 1.2 V from above, at every corner. A 125 to 40 mA release run of the whole converter is not built yet and is listed in signoff/pending.
+     - The droop_release row (droop_trip bench, exists) holds the current into vc to 0.1 uA while fb falls back towards 1.2 V from above, at every corner. The 125 to 40 mA release run (make release) peaked above 1.224 V at slow_hot and is listed in signoff/pending (release_run).
    * - 14
      - With vref static at power-up, the error OTA drives vc above the ramp while por holds the switches off, so after release the PMOS stays on and the inductor current reaches 2 A.
      - high
      - vc is held low while por_n is low (about 50 mV in the compensator's own run), and the host must ramp vref from 0 V after por releases, as the README's port table says. Soft start is later work.
-     - A power-up run per corner outside CI is not built yet and is listed in signoff/pending.
+     - make powerup, outside CI (README). The order in which the host brings up vref was changed in the third cut (below).
    * - 15
      - droop's own ota_dp offset adds directly to its fixed step of at most 12 mV, so about 1 die in 160 trips in steady state if its sigma is 4 mV.
      - medium
      - droop's input offset is budgeted at a sigma of 1.5 mV or less, with the step centred between ripple and 12 mV, and the trip point is checked over mismatch samples.
-     - droop_trip bench (exists). Not met yet: over 29 mismatch samples at tt the trip point spread from 8.6 to 17.7 mV (sigma 2.3 mV), and one sample did not trip within 18 mV, because ota_dp's own offset sigma is about 3.2 mV. Listed in signoff/pending.
+     - droop_trip bench. At first over 29 mismatch samples the trip point spread from 8.6 to 17.7 mV (sigma 2.3 mV), because ota_dp's own offset sigma is about 3.2 mV. droop now has its own trip pair (review of the first cut, 4), and droop_offset holds the sigma over 30 samples.
    * - 16
      - The locked gm_drift row sits in a configuration of kind models, which judges the schematic, while the specification binds the drift of the extracted core.
      - medium
      - A configuration of kind analog for the core, with DRC, LVS and gm_drift on the extracted netlist, and the extracted core used in the converter benches.
-     - Not built yet (the core is not drawn); listed in signoff/pending.
+     - signoff/core.toml (kind analog): DRC, LVS and gm_drift_extracted on the drawn core; the converter benches simulate the extracted core.
 
 Review of the first cut
 -----------------------
@@ -132,7 +132,7 @@ The first transistor-level cut was reviewed by reading every cell, the converter
      - convert, light_load and load_step at all four corners and the load_step samples (CI); each prints held_nodes and attempt.
    * - 2
      - Converter CPU time, and the stop on a 2.5e-21 s step at reltol 1e-3.
-     - The stop is the stale-iterate NaN above, not breakpoint handling. Trim from one core run and the geometric step, start from the probe-corrected vc, 4.5 us runs for convert and light_load, merged fingers in the extracted core, and 2 instances with m for the power stage. reltol 1e-3 and trtol 20 agreed within the accuracy bounds but stopped too often, so they are not used. A profile of the transient (design notes, where the converter transient spends its time) puts 1,100 of the 1,290 points of each period within 5 ns of the two power edges, where the truncation error of the PSP devices' internal nodes sets 4 to 15 ps steps, and 2,051 of the matrix's 2,662 nodes inside the PSP instances.
+     - The stop is the stale-iterate NaN above, not breakpoint handling. Trim from one core run and the geometric step, start from the probe-corrected vc, 5.5 us runs for convert and light_load, merged fingers in the extracted core, and 2 instances with m for the power stage. reltol 1e-3 and trtol 20 agreed within the accuracy bounds but stopped too often, so they are not used. A profile of the transient (design notes, where the converter transient spends its time) puts 1,100 of the 1,290 points of each period within 5 ns of the two power edges, where the truncation error of the PSP devices' internal nodes sets 4 to 15 ps steps, and 2,051 of the matrix's 2,662 nodes inside the PSP instances.
      - CPU of each converter bench at each corner, and the CI's CPU and wall time, in the README. Not met: see signoff/pending (converter_cpu, ci_cpu).
    * - 3
      - load_step not settled before the step.
@@ -148,8 +148,8 @@ The first transistor-level cut was reviewed by reading every cell, the converter
      - pwm_comp, zcd and deadtime rows at every corner (CI).
    * - 6
      - Crossover near 440 kHz against the planned 200 kHz, 135 mV of ripple on vc.
-     - Kept as a departure. With the 200 kHz loop of the first network the 40 to 125 mA step took more than 10 us to recover and, once droop helped, overshot. The redrawn network (R2 350 kOhm, C1 3.45 pF, C3 5.05 pF) crosses near 475 kHz with 53 deg in the averaged calculation, and the step rows below show what the higher crossover buys. Its second pole stays near 3 MHz, so vc keeps about 160 mV of switching ripple at tt (convert, 1.5 us at tt), which the pwm_comp delay rows cover.
-     - step_deviation and step_recovery (CI); the model of the next stage measures crossover and margin at every corner.
+     - Kept as a departure. With the 200 kHz loop of the first network the 40 to 125 mA step took more than 10 us to recover and, once droop helped, overshot. The second network (R2 350 kOhm, C1 3.45 pF, C3 5.05 pF) crossed near 475 kHz in a hand calculation. The model of the third cut measured it at 469 kHz with 48.4 deg at 100 mA, but gave only 42.9 deg at 10 mA at tt and 39.9 deg at fast_cold, so the network was drawn a third time with split zeros (design notes, phase margin under 45 deg). It crosses at 441 to 499 kHz at 100 mA and at 38 to 51 kHz at 10 mA (model bench, every corner), and the step rows show what the higher crossover buys.
+     - step_deviation and step_recovery (CI); loop_phase_margin and the crossover figures of the model bench at every corner.
    * - 7
      - The ramp comparator and integrator, and the zcd, differ from the specification's block list.
      - Departures kept, with their reasons below the table.
@@ -168,10 +168,33 @@ The first transistor-level cut was reviewed by reading every cell, the converter
      - droop_steady_mismatch, droop_release_mismatch, droop_trip_mv (CI).
    * - 11
      - Power-up with vref present drives amperes into the inductor.
-     - por_n is buffered out as pgood. The host ramps vref from 0 V to 0.6 V in 20 us, starting after pgood rises.
+     - por_n is buffered out as pgood. The host ramps vref to 0.6 V after pgood rises (29 us in two slopes). In the third cut this order turned out to hold pgood low for ever, so the host now starts vref at 0.2 V (below).
      - make powerup (README): with vref ramped, Vout peaked under 1.224 V at tt, slow_hot and slow_cold but had not settled at 35 us; the fast_cold run did not finish; with vref static, 2.35 A and 1.553 V at tt.
 
 Departures from the block list
-   The ramp comparator is a differential pair with a cross-coupled load whose thresholds come from a tapped rppd string hung from the reference buffer, and its hysteresis from a 10 uA sink switched on after each trip. An OTA with resistive positive feedback would set the hysteresis from its output swing, which moves with avin and the corner, while the string sets both thresholds as fractions of the buffered tap, so the ramp amplitude follows the reference. The integrator pair runs linearly at a fixed 0.15 V input difference, so its current is Gm times a fixed voltage and the slope follows the pair's Gm, which the beta multiplier holds as k/R. A saturated pair would copy the tail current, whose drift is that of the reference current rather than of Gm. The first cut's gm_drift (65 to 96 ppm/C) and frequency spread over eight samples (3.89 to 4.10 MHz) come from this arrangement.
+   The ramp comparator is a differential pair with a cross-coupled load whose thresholds come from a tapped rppd string hung from the reference buffer, and its hysteresis from a 10 uA sink switched on after each trip. The published OTA-R Schmitt trigger sets its thresholds as R2 times bias currents (IR plus or minus IB2), so its ramp amplitude follows the resistor and the bias rather than the reference. The string sets both thresholds as fractions of the buffered tap, so the ramp amplitude follows vref, and the modulator gain with it. The integrator pair runs linearly at a fixed 0.15 V input difference, so its current is Gm times a fixed voltage and the slope follows the pair's Gm, which the beta multiplier holds as k/R. A saturated pair would copy the tail current, whose drift is that of the reference current rather than of Gm. The first cut's gm_drift (65 to 96 ppm/C) and frequency spread over eight samples (3.89 to 4.10 MHz) come from this arrangement.
 
    The zcd is a common-gate pair of power-NMOS finger replicas. A plain PMOS-input pair cannot take sw near and below 0 V without a level shift, and the level shifts tried first settled with a 10 ns time constant or lost 0.4 V of bias when sw fell to -0.7 V, so the detector stayed tripped through the blank (design notes, zcd front end). In the common-gate pair both inputs enter at the sources, and the replica sets the trip in amperes rather than volts.
+
+Third cut
+---------
+
+The loop model and the datasheet's application circuit brought two more findings. Both are in the design notes with their runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 36 30
+
+   * - #
+     - Finding
+     - Repair
+     - Covered by
+   * - 12
+     - The model gave under 45 deg for the DCM loop at 10 mA at every corner (39.9 deg at fast_cold) and 42.8 deg at 100 mA at fast_cold.
+     - The zeros are split to about 55 and 200 kHz with the integrator at about 116 kHz, C2 holds vc against the ramp's reset, and load_step runs to 16 us because the lower first zero settles more slowly.
+     - loop_phase_margin (model bench) at every corner, step_deviation and step_recovery (CI), and the planted zero_capacitor fault.
+   * - 13
+     - With vref held at 0 V until pgood, the sawtooth does not run, so por never releases and pgood never rises.
+     - The host raises vref to 0.2 V with VIN, waits for pgood and ramps vref from there. por releases at 0.15 V and above at every corner.
+     - make por_vref (README). The power-up runs with this order are not made yet (signoff/pending, powerup_order).
+

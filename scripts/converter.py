@@ -68,10 +68,12 @@ NODESET = {
 # hold on a capacitor's terminal moves its charge too.
 FREE = re.compile(r"vsrc|vbus|cinr|cinl|pvin|avf|avin|pgnd|agnd|vrs|vref|s[0-2]|ftrim[0-2]|swl|ld|.*\.(dt|1)")
 
-# The host's start-up order: 1 us after power-good vref rises from 0 V at 30 mV/us to 0.54 V, and then
-# at 6 mV/us to 0.6 V. Vout rises at 60 mV/us, which takes 130 mA into the 2.2 uF output capacitor, and the
-# slow last 10% lets the loop's ramp lag die out: a single 20 us ramp overshot to 1.2248 V at tt.
-VREF_RAMP = "pwl(0 0 1u 0 19u 0.54 29u 0.6)"
+# The host's start-up order: vref waits at 0.2 V for power-good, because the sawtooth's thresholds follow vref
+# and por counts clock pulses (it stayed low with vref at 0.1 V at slow_hot). 1 us after power-good vref
+# rises at 30 mV/us to 0.54 V and then at 6 mV/us to 0.6 V. Vout rises at 60 mV/us, which takes 130 mA into
+# the 2.2 uF output capacitor, and the slow last 10% lets the loop's ramp lag die out: a single 20 us ramp
+# from 0 V overshot to 1.2248 V at tt.
+VREF_RAMP = "pwl(0 0.2 1u 0.2 12.33u 0.54 22.33u 0.6)"
 # The reference as the specification's bench gives it, and the load resistor of the power-up runs
 VREF = "{0.6 + 0}"
 NO_LOAD = 1e9
@@ -86,10 +88,10 @@ CORE = re.compile(r"xdut\.xcore\..*")
 
 BENCHES = {
     "convert": {"load": [(0, 0.1)], "stop": 5.5e-6},
-    "load_step": {"load": [(0, 0.04), (4.5e-6, 0.04), (4.6e-6, 0.125)], "stop": 14e-6, "step": 4.5e-6},
+    "load_step": {"load": [(0, 0.04), (4.5e-6, 0.04), (4.6e-6, 0.125)], "stop": 16e-6, "step": 4.5e-6},
     "light_load": {"load": [(0, 0.01)], "stop": 5.5e-6},
     # outside CI (runs/extra.toml): the release from 125 to 40 mA, and the power-up from a discharged
-    # output just after power-good, with vref ramped from 0 V by the host or present from the start
+    # output just after power-good, with vref ramped from 0.2 V by the host or present from the start
     "release": {"load": [(0, 0.125), (4.5e-6, 0.125), (4.6e-6, 0.04)], "stop": 18e-6, "step": 4.5e-6},
     "powerup": {"load": [(0, 0)], "stop": 35e-6, "discharged": True, "rload": 120, "vref": VREF_RAMP},
     "powerup_static": {"load": [(0, 0)], "stop": 12e-6, "discharged": True, "rload": 120},
@@ -135,7 +137,7 @@ def core_nodes(text, flat):
 
 def environment():
     try:
-        return {name: os.environ[f"SIGNOFF_{name.upper()}"] for name in ("dir", "header", "netlist", "vdd", "corner")}
+        return {name: os.environ[f"SIGNOFF_{name.upper()}"] for name in ("dir", "header", "netlist", "vdd", "temp", "corner")}
     except KeyError as missing:
         raise BenchError(f"{missing.args[0]} is not set: run this through signoff") from None
 
@@ -183,21 +185,27 @@ def printed(output, name, source):
         raise BenchError(f"{source} printed {name} = {found[-1]!r}, not a number") from None
 
 
-def saw_run(env, code, runs):
-    """Frequency and ramp levels of the core at 27 C and 3.3 V with this trim code."""
-    if code in runs:
-        return runs[code]
+def sawtooth(env, code, temp=27, vdd=3.3):
+    """Frequency and ramp levels of the core with this trim code, by default at 27 C and 3.3 V."""
     folder = Path(env["dir"])
     body = (ROOT / "bench/trim.sp").read_text().split("\n", 1)[1]
     body = core_nodes(body, flat_core(env["netlist"]))
     body = re.sub(r"(?im)^\.end\s*$", "", body)
-    deck = folder / f"trim_{code}.sp"
-    deck.write_text("\n".join([f"* trim search, code {code}", header(env["header"], temp=27, vdd=3.3), TRIM_OPTIONS,
+    tag = f"trim_{code}" if (temp, vdd) == (27, 3.3) else f"sawtooth_{code}_{temp:g}c_{float(vdd):g}v"
+    deck = folder / f"{tag}.sp"
+    deck.write_text("\n".join([f"* sawtooth at code {code}, {temp:g} C, {float(vdd):g} V",
+                               header(env["header"], temp=temp, vdd=vdd), TRIM_OPTIONS,
                                f'.include "{env["netlist"]}"', body, f".param code={code}", ".end", ""]))
-    output = run_ngspice(deck, folder / f"trim_{code}.log")
-    source = f"the trim run at code {code}"
-    runs[code] = (printed(output, "fsw_mhz", source) * 1e6,
-                  (printed(output, "ramp_min_v", source), printed(output, "ramp_max_v", source)))
+    output = run_ngspice(deck, folder / f"{tag}.log")
+    source = f"the sawtooth run at code {code}, {temp:g} C and {float(vdd):g} V"
+    return (printed(output, "fsw_mhz", source) * 1e6,
+            (printed(output, "ramp_min_v", source), printed(output, "ramp_max_v", source)))
+
+
+def saw_run(env, code, runs):
+    """The trim search's run at this code, once each."""
+    if code not in runs:
+        runs[code] = sawtooth(env, code)
     return runs[code]
 
 
@@ -506,14 +514,22 @@ def figures(name, waves, vdd):
     return found
 
 
-def main(name):
+def run(name, env, load=None):
+    """Trim search, start and one converter run; returns its figures, the run's own figures first.
+
+    load, in amperes, replaces the bench's load from the start (the efficiency sweep outside CI).
+    """
     if name not in BENCHES:
         raise BenchError(f"no converter bench {name!r}: one of {', '.join(BENCHES)}")
-    env = environment()
+    bench = BENCHES[name]
+    if load is not None:
+        if len(bench["load"]) != 1 or bench.get("discharged") or not 0 < load <= 0.2:
+            raise BenchError(f"{name} takes no load of {load!r} A: a steady bench and 0 to 0.2 A")
+        # every step below reads the bench from BENCHES, and this process runs one bench only
+        bench = BENCHES[name] = bench | {"load": [(0, load)]}
     before = os.times()
     code, fsw, ramp = trim_search(env)
     held = operating_point(env, name, code, ramp)
-    bench = BENCHES[name]
     if bench.get("discharged"):
         # just after power-good: both switches off, the ramp at its valley
         vc, probes = 0.0, 0
@@ -524,23 +540,31 @@ def main(name):
     waves, attempt = transient(env, name, name, code, bench["load"], start, bench["stop"])
     after = os.times()
     seconds = after.children_user + after.children_system - before.children_user - before.children_system
-    found = figures(name, waves, float(env["vdd"]))
-    print(f"trim_code = {code}")
-    print(f"trim_fsw_mhz = {fsw / 1e6:.4f}")
-    print(f"held_nodes = {len(held)}")
-    print(f"start_vc_v = {vc:.5f}")
-    print(f"start_ramp_v = {float(start['xdut.ramp']):.4f}")
-    print(f"first_runs = {probes}")
-    print(f"cpu_seconds = {seconds:.1f}")
-    print(f"attempt = {attempt}")
+    found = {"trim_code": code, "trim_fsw_mhz": fsw / 1e6, "held_nodes": len(held), "start_vc_v": vc,
+             "start_ramp_v": float(start["xdut.ramp"]), "first_runs": probes, "cpu_seconds": seconds,
+             "attempt": attempt}
+    return found | figures(name, waves, float(env["vdd"]))
+
+
+def report(found):
     for key, value in found.items():
         for one in value if isinstance(value, list) else [value]:
             print(f"{key} = {one:.6g}")
 
 
+def main(name, load=None):
+    report(run(name, environment() if name in BENCHES else {}, load))
+
+
 if __name__ == "__main__":
     try:
-        main(sys.argv[1] if len(sys.argv) > 1 else "")
-    except (BenchError, measure.WaveError) as error:
+        arguments = sys.argv[1:]
+        load = None
+        if len(arguments) == 3 and arguments[1] == "--load":
+            load = float(arguments[2])
+        elif len(arguments) != 1:
+            raise BenchError("usage: converter.py BENCH [--load AMPERES]")
+        main(arguments[0], load)
+    except (BenchError, measure.WaveError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)

@@ -210,7 +210,7 @@ def test_unknown_bench_fails():
 
 
 def test_outside_signoff_fails(monkeypatch):
-    for name in ("DIR", "HEADER", "NETLIST", "VDD", "CORNER"):
+    for name in ("DIR", "HEADER", "NETLIST", "VDD", "TEMP", "CORNER"):
         monkeypatch.delenv(f"SIGNOFF_{name}", raising=False)
     with pytest.raises(converter.BenchError, match="not set"):
         converter.main("convert")
@@ -294,3 +294,9 @@ def test_corner_ramp_of_a_short_run_fails():
     time = np.arange(0, 0.3e-6, 1e-9)
     with pytest.raises(converter.BenchError, match="no ramp levels"):
         converter.corner_ramp({"time": time, "v(xdut.ramp)": 0 * time})
+
+
+@pytest.mark.parametrize("name, load", [("load_step", 0.05), ("powerup", 0.05), ("convert", 0.0), ("convert", 0.5)])
+def test_load_override_only_for_a_steady_bench(name, load):
+    with pytest.raises(converter.BenchError, match="takes no load"):
+        converter.run(name, {}, load)

@@ -1,0 +1,392 @@
+bodrail datasheet
+=================
+
+bodrail is a synchronous buck regulator in IHP SG13G2 that converts a 3.0 to 3.6 V supply to 1.2 V at up to 125 mA, switching at 4 MHz. It uses the thick-oxide sg13_hv devices only. The loop is voltage mode. A folded-cascode error OTA with a type-III network compares half of Vout with a 0.6 V reference from the host, and its output vc is compared with a sawtooth to drive a PMOS high-side and an NMOS low-side switch. Every OTA is biased from one beta multiplier on an rppd resistor, so the integrator that makes the sawtooth keeps its Gm/C, and the switching frequency with it, over temperature. A 3-bit trim of the integrator capacitor takes out the process spread. At light load a zero-current comparator turns the NMOS off, and the converter runs in DCM at the same frequency. The inductor and the output capacitor are off chip. There is no bandgap or soft start on chip yet, so the host supplies the reference and ramps it at start-up.
+
+::
+
+    vref ──►┌─────────────┐ vc  ┌──────────┐ rst ┌─────────┐ ┌──────────┐ gp ┌────────┐
+    fb ──┬─►│ compensator │────►│ pwm_comp │────►│pwm_latch├►│ deadtime │───►│ driver │──► power_stage ──► sw
+         │  │  + ota_fc   │◄─┐  └──────────┘     └─────────┘ │ zc_latch │ gn │ (pvin) │     (PMOS, NMOS)
+         │  └─────────────┘  │ boost  ▲ ramp    set ▲  ▲ hold └──────────┘───►└────────┘
+         └──► droop ─────────┘        │             │  │          ▲ zc
+    ┌──────────────── core ───────────┴─────────────┘  │      zcd ◄── sw, pgnd
+    │ bias_beta (rppd) ──► sawtooth: Schmitt + integrator, ftrim[2:0]
+    └──► bias currents to every block, bias_ok ──► por ─┘
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 70
+
+   * - Pin
+     - Type
+     - Description
+   * - pvin
+     - supply
+     - Power stage and gate-driver supply, 3.0 to 3.6 V
+   * - avin
+     - supply
+     - Controller supply, from the same source as pvin on the board
+   * - pgnd
+     - ground
+     - Power ground
+   * - agnd
+     - ground
+     - Controller ground, joined to pgnd at the board
+   * - sw
+     - output
+     - Switch node to the inductor
+   * - fb
+     - input
+     - Output sense, the top of the on-chip divider
+   * - vref
+     - input
+     - 0.6 V reference from the host, held at 0.2 V until pgood rises and then ramped (start-up)
+   * - ftrim0 to ftrim2
+     - input
+     - Frequency trim code, static avin or agnd levels, set once per die
+   * - pgood
+     - output
+     - High once por has released the switches (avin above its lockout, reference and clock running), avin-level CMOS
+
+Absolute maximum ratings
+------------------------
+
+The only rating available is the kit's 3.3 V rating of the sg13_hv devices. No pin rating beyond it has been characterized. The convert (100 mA) and light_load (10 mA) benches print the largest VDS, VGS and VGD of the power switches and the lowest sw. The table gives them from the CI run of a6036cd, extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 38 62
+
+   * - Stress
+     - Largest value in the converter runs
+   * - VDS of the power PMOS, 100 mA
+     - 4.33 V (tt), 4.04 V (slow_hot), 4.06 V (slow_cold), 4.59 V (fast_cold)
+   * - VDS of the power PMOS, 10 mA
+     - 4.32 V (fast_cold)
+   * - VGD, 100 mA
+     - 4.36 V (fast_cold)
+   * - VGS
+     - At the supply
+   * - Lowest sw
+     - -0.99 to -1.05 V over the four corners
+   * - Rating of the sg13_hv devices
+     - 3.3 V
+
+The converter exceeds the 3.3 V rating at every corner. The excess lies across the off PMOS while sw undershoots to about -1 V in the dead time, where the NMOS conducts in reverse with its gate at 0 V. Note also that at VIN above 3.3 V the off switch and the gate drive see the supply itself. This item is open (see Known limitations).
+
+Recommended operating conditions
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 12 12 12 18
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Supply VIN (pvin and avin)
+     - 3.0
+     - 3.3
+     - 3.6
+     - V
+   * - Temperature
+     - -40
+     - 27
+     - 105
+     - °C
+   * - Load current
+     - 10
+     -
+     - 125
+     - mA
+   * - Reference vref, after the start-up ramp
+     -
+     - 0.6
+     -
+     - V
+   * - Inductor L (DCR 50 mOhm)
+     -
+     - 1
+     -
+     - uH
+   * - Output capacitor (ESR 10 mOhm)
+     -
+     - 2.2
+     -
+     - uF
+
+Electrical characteristics
+--------------------------
+
+The figures cover four corners: tt (typical models, 3.3 V, 27 °C), slow_hot (ss, 3.0 V, 105 °C), slow_cold (ss, 3.0 V, -40 °C) and fast_cold (ff, 3.6 V, -40 °C). The slow corners take the high rppd and cap_cmim corners and fast_cold the low ones. Typ is the tt figure, and min and max are taken over the four corners. The converter runs use the application circuit below with vref at 0.6 V and the trim code that the trim search picks at each corner. Every figure comes from the clean-clone CI run of commit a6036cd (``signoff run signoff/bodrail.toml``). In the benches marked "extracted core" the drawn core (bias_beta and the sawtooth) is simulated from its extracted netlist and every other block from its schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 8 8 6 36
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Run
+   * - Vout at 40 mA, settled before the load step
+     - 1.1993
+     - 1.1993
+     - 1.2019
+     - V
+     - CI of a6036cd, load_step, extracted core
+   * - Vout at 100 mA
+     - 1.1989
+     - 1.2003
+     - 1.2003
+     - V
+     - CI of a6036cd, convert, extracted core
+   * - Vout at 125 mA, settled after the load step
+     - 1.2000
+     - 1.2006
+     - 1.2016
+     - V
+     - CI of a6036cd, load_step, extracted core
+   * - Vout at 40 mA, 8 mismatch samples at tt
+     - 1.1970
+     -
+     - 1.2017
+     - V
+     - CI of a6036cd, load_step, extracted core
+   * - Vout at 125 mA, 8 mismatch samples at tt
+     - 1.1978
+     -
+     - 1.2025
+     - V
+     - CI of a6036cd, load_step, extracted core
+   * - Efficiency at 100 mA (note 1)
+     - 91.17
+     - 92.49
+     - 93.22
+     - %
+     - CI of a6036cd, convert, extracted core
+   * - Switching frequency, 100 mA
+     - 3.924
+     - 3.924
+     - 4.058
+     - MHz
+     - CI of a6036cd, convert, extracted core
+   * - Vout deviation, 40 to 125 mA step in 100 ns
+     - 27.98
+     - 31.83
+     - 36.77
+     - mV
+     - CI of a6036cd, load_step, extracted core
+   * - Recovery into ±1% after that step
+     - 2.56
+     - 3.03
+     - 3.93
+     - us
+     - CI of a6036cd, load_step, extracted core
+   * - Peak reverse inductor current, 10 mA (DCM)
+     - 4.34
+     - 4.39
+     - 4.75
+     - mA
+     - CI of a6036cd, light_load, extracted core
+   * - Controller current on avin, gate drive excluded, 100 mA, tt only
+     -
+     - 0.639
+     -
+     - mA
+     - CI of a6036cd, convert, extracted core
+   * - Error OTA input offset, sigma of 30 mismatch samples at tt
+     -
+     - 0.853
+     -
+     - mV
+     - CI of a6036cd, ota_offset, schematic
+   * - Reference current after the 1 us and 100 us VIN ramps, the lesser
+     - 6.89
+     - 10.09
+     - 11.16
+     - uA
+     - CI of a6036cd, startup, extracted core
+   * - VIN at which por releases and pgood rises, 100 us ramp
+     - 2.767
+     - 2.886
+     - 2.955
+     - V
+     - CI of a6036cd, startup, extracted core
+   * - por release after VIN reaches 3.0 V, the later of the two ramps
+     - 0.88
+     - 1.11
+     - 1.39
+     - us
+     - CI of a6036cd, startup, extracted core
+   * - VIN at which por asserts and pgood falls, VIN dipping slowly to 2.4 V
+     - 2.504
+     - 2.613
+     - 2.693
+     - V
+     - CI of a6036cd, startup, extracted core
+
+Note 1. The efficiency is the CI run's waveforms read again by scripts/converter.py, which takes the power stored in the output filter over the measuring window off the input power. The run itself printed the plain ratio of output to input power, 92.40, 90.37, 92.35 and 92.73% (tt, slow_hot, slow_cold, fast_cold).
+
+Loop
+----
+
+The loop figures come from the averaged model (model/), which the model bench (scripts/model_bench.py) feeds with block runs at the same corner: the compensator with ota_fc as an AC run from fb to vc, ota_fc's open-loop gain and output resistance, the on-resistance of the power switches, and the sawtooth's levels and frequency at five temperatures on the extracted core. The stage is the board's L and C with a current-source load, in CCM at 100 and 125 mA and in DCM at 10 and 40 mA. The model leaves out the modulator's delay (pwm_comp, the latch and the drivers, about 17 ns in the first converter run at tt, which costs about 3 deg at 470 kHz) and the sampling of the PWM. The figures below are from the model bench runs of 2026-12-24 (``signoff sim signoff/bodrail.toml model``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure (model)
+     - tt
+     - slow_hot
+     - slow_cold
+     - fast_cold
+   * - Phase margin, least over the four loads, deg
+     - 51.2 (10 mA)
+     - 53.4 (10 mA)
+     - 52.1 (10 mA)
+     - 46.6 (100 mA)
+   * - Phase margin at 100 mA, deg
+     - 52.6
+     - 56.6
+     - 54.3
+     - 46.6
+   * - Crossover at 100 mA, kHz
+     - 470
+     - 499
+     - 483
+     - 441
+   * - Crossover at 10 mA, kHz
+     - 44.2
+     - 38.0
+     - 37.6
+     - 50.6
+   * - Compensator zeros (fitted), kHz
+     - 55, 205
+     - 45, 167
+     - 46, 171
+     - 68, 255
+   * - Vout at 100 mA from ota_fc's offset and the divider, V
+     - 1.2002
+     - 1.2001
+     - 1.2001
+     - 1.2002
+   * - Output noise, 10 Hz to 2 MHz, uV rms (estimate)
+     - 63
+     - 67
+     - 52
+     - 59
+   * - Sawtooth drift, -40 to 105 C at the trimmed code, ppm/C
+     - 130
+     - 92
+     - 92
+     - 184
+
+The output noise is an estimate: the compensator's .noise, referred to fb, is carried to Vout through the closed loop, because ngspice has no periodic noise analysis and its devices are silent in transient. The slow corners share one sawtooth sweep (ss at 3.0 V), so their drift is one figure. The model's Vout agrees with the transistors at 100 mA within the figure that the model_check bench prints (model_agreement, at most 6 mV).
+
+Application circuit
+-------------------
+
+The converter was simulated with the board circuit in the table (bench/converter.sp). The inductor goes from sw to the output, and fb senses Vout at the output capacitor.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Part
+     - Value
+     - As simulated
+   * - Inductor
+     - 1 uH
+     - 50 mOhm DCR
+   * - Output capacitor
+     - 2.2 uF
+     - 10 mOhm ESR
+   * - Input capacitor on the pvin bus
+     - 10 uF
+     - 5 mOhm ESR, 0.5 nH ESL, supply of 20 mOhm source resistance
+   * - avin filter
+     - 4.7 Ohm from the pvin bus, 1 uF at avin
+     -
+   * - fb
+     - to Vout
+     - 0.2 Ohm sense trace
+   * - vref
+     - host reference, 0.6 V
+     - 1 kOhm source, 10 pF at the pin
+   * - ftrim0 to ftrim2
+     - avin or agnd
+     - 10 kOhm in series
+   * - pgood
+     -
+     - 5 pF load
+   * - pgnd and agnd
+     - joined at the board
+     - 5 mOhm and 1 mOhm to the board ground
+
+Start-up
+~~~~~~~~
+
+The host must apply this order:
+
+1. Bring up pvin and avin together, with vref at 0.2 V.
+2. Wait for pgood to rise.
+3. 1 us later, raise vref at 30 mV/us to 0.54 V and then at 6 mV/us to 0.6 V, which it reaches 22.3 us after pgood.
+
+vref must not wait at 0 V. The sawtooth takes its thresholds from vref (its reference buffer sits at 2.5 times vref), so with vref at 0 V no clock pulse comes, and por, which counts clock pulses, never releases. With vref held still, por stayed low at 0.05 V at every corner and at 0.1 V at slow_hot, and released at 0.15 V and above at every corner (``make por_vref``, extracted core). At 0.2 V the converter starts towards 0.4 V when pgood rises.
+
+Vout then follows at twice the rate of vref, which takes about 130 mA into the 2.2 uF output capacitor. The slow last 10% lets the loop's lag on the ramp die out before Vout reaches its setting. The power-up has not been simulated with this order and the present compensator. The runs made before, with vref held at 0 V and the first cut's compensator (``make powerup``, extracted core), peaked under 1.224 V at tt, slow_hot and slow_cold but did not settle within the run. With vref present at 0.6 V from the start, the run at tt put 2.35 A into the inductor and took Vout to 1.553 V, with 5.75 V across the power PMOS, which is why the host must ramp vref.
+
+Frequency trim
+~~~~~~~~~~~~~~
+
+The trim code is 4·ftrim2 + 2·ftrim1 + ftrim0, where a pin at avin reads 1. Each set bit removes part of the integrator capacitor, so the frequency rises with the code in roughly geometric steps of about 5.9%, with code 4 in the middle. The code is found once per die at 27 °C and 3.3 V and then held over temperature and supply.
+
+The converter benches find it as a production test would, with the search in scripts/converter.py (trim_search). The core alone is run at code 4 at the corner's process and passives, 27 °C and 3.3 V. A code is computed from that frequency and the 5.9% step, and the core is run at that code and at its neighbour on the side of 4 MHz. The code whose frequency lies nearest 4 MHz is kept, and the converter then runs with it at the corner's own temperature and supply.
+
+Curves
+------
+
+.. figure:: efficiency.png
+
+   Efficiency against load at tt (``make efficiency``, one convert run a load, extracted core).
+
+.. figure:: load_step.png
+
+   Vout and the inductor and load currents through the 40 to 125 mA step at tt (load_step bench, ``make load_step_png``, extracted core).
+
+.. figure:: reference_startup.png
+
+   Reference start-up and por release on the fast (1 us) VIN ramp at tt, with vref held at 0.6 V (``make startup_png``, extracted core).
+
+.. figure:: bode.png
+
+   Loop gain and phase of the averaged loop at tt at each of the four loads (model bench, ``make model_png``).
+
+.. figure:: frequency_temperature.png
+
+   Sawtooth frequency against temperature at the code trimmed at 27 C and 3.3 V, at the process and supply of tt, the slow corners and fast_cold (model bench, ``make model_png``, extracted core).
+
+.. figure:: core_layout.png
+
+   The drawn core (bias_beta and the sawtooth), 368.3 by 81.8 um (``make layout_png``).
+
+Known limitations
+-----------------
+
+The items below are open in the project's list of unmet figures. The crossings are block benches run once at ff_hot_low (ff, 3.0 V, 105 °C), ss_bcs_hot (ss with best-case passives, 3.0 V, 105 °C) and ff_wcs_cold (ff with worst-case passives, 3.6 V, -40 °C) by ``make crossings`` on 2026-12-23, with the core extracted where the bench uses it.
+
+- The power PMOS sees up to 4.59 V VDS and 4.36 V VGD at fast_cold, above the 3.3 V rating, when sw undershoots in the dead time (CI of a6036cd, extracted core).
+- The power-up with the vref ramp does not settle within its 35 us run. Vout peaked at 1.2102 V (tt), 1.2139 V (slow_hot) and 1.2135 V (slow_cold), but vc still moved 16 to 21 mV in the last 2 us at 10 mA, and the fast_cold run did not finish. The first pulses take 0.92 to 1.26 A, because vc starts from the por clamp below the ramp valley (``make powerup``, extracted core).
+- After a release from 125 to 40 mA, Vout peaked at 1.2324 V at slow_hot, above the 1.224 V top of the regulation band, and had not settled after 18 us (3.98 mV in the last 2 us). A 12 us run at tt peaked at 1.227 V. The release was not run at slow_cold, at fast_cold or over mismatch (``make release``, extracted core, made with an earlier start of the converter runs at the clock edge).
+- por releases at 2.68 V at ff_hot_low and 2.61 V at ff_wcs_cold, below the 2.7 V floor, and never releases at ss_bcs_hot with VIN at 3.0 V, so a die at that crossing would not start at the bottom of the supply range (``make crossings``).
+- The zcd trips at 14.4 mA at ff_wcs_cold and 22.5 mA at ss_bcs_hot against 15 to 20 mA (``make crossings``). A 20-sample mismatch run of the zcd bench at tt gave a trip sigma of 3.7 mA, so the window holds in about half the dies (schematic). The light_load bench was not run at the crossings or over mismatch, so the reverse current there is not known.
+- ota_fc keeps 60 dB of gain only down to 0.425 V at ss_bcs_hot, against 0.4 V planned (``make crossings``).

@@ -15,7 +15,7 @@ The loop is voltage mode. A PMOS beta multiplier on one rppd resistor biases eve
  └──► bias currents to every block, bias_ok ──► por ─┘
 ```
 
-The inductor (1 uH, 50 mOhm) and the output capacitor (2.2 uF, 10 mOhm) are off chip. doc/ holds the design review, the design notes and a picture of the drawn core.
+The inductor (1 uH, 50 mOhm) and the output capacitor (2.2 uF, 10 mOhm) are off chip. doc/ holds the datasheet (doc/datasheet.rst) with its curves, the port note that lists the changes from the published OTA-R design (doc/port_note.rst), the design review and the design notes.
 
 ## Ports
 
@@ -27,15 +27,17 @@ The inductor (1 uH, 50 mOhm) and the output capacitor (2.2 uF, 10 mOhm) are off 
 | agnd | ground | Controller ground, joined to pgnd at the board |
 | sw | output | Switch node to the inductor |
 | fb | input | Output sense, the top of the on-chip divider |
-| vref | input | 0.6 V reference from the host, ramped from 0 V after pgood rises (see start-up) |
+| vref | input | 0.6 V reference from the host, held at 0.2 V until pgood rises and then ramped (see start-up) |
 | ftrim0 to ftrim2 | input | Frequency trim code, static avin or agnd levels, set once per die |
 | pgood | output | High once por has released the switches (avin above its lockout, reference and clock running), avin-level CMOS |
 
 ## Start-up
 
-There is no soft start on chip yet, so the host must bring vref up. With vref held at 0 V, the host waits for pgood, then 1 us later raises vref at 30 mV/us to 0.54 V and at 6 mV/us from there to 0.6 V (29 us in all). Vout follows at twice that rate, which takes about 130 mA into the 2.2 uF output capacitor. The slow last 10% lets the loop's lag on the ramp die out before Vout reaches its setting.
+There is no soft start on chip yet, so the host must bring vref up. It holds vref at 0.2 V while VIN comes up and waits for pgood. 1 us after pgood it raises vref at 30 mV/us to 0.54 V and at 6 mV/us from there to 0.6 V (22.3 us in all). Vout follows at twice that rate, which takes about 130 mA into the 2.2 uF output capacitor, and the slow last 10% lets the loop's lag on the ramp die out before Vout reaches its setting.
 
-The power-up runs (`make powerup`, extracted core) start just after pgood with the output discharged, both switches off and a 120 Ohm load. With vref ramped as above, Vout peaked at 1.2102 V at tt, 1.2139 V at slow_hot and 1.2135 V at slow_cold, under the 1.224 V limit, but at the end of the 35 us run vc still moved 16 to 21 mV in 2 us, so none of them passed its settle check (listed in signoff/pending). The first pulses took 0.92 to 1.26 A, because vc starts from the por clamp below the ramp valley. The fast_cold run did not finish. With vref present from the start, which the start-up order avoids, the first run at tt put 2.35 A into the inductor and took Vout to 1.553 V, with 5.75 V across the power PMOS.
+vref must not wait at 0 V. The sawtooth's thresholds are fractions of 2.5 vref, so with vref at 0 V the clock does not run, and por, which counts clock pulses, never releases. With vref held still (`make por_vref`, extracted core, 2026-12-24), por stayed low at 0.05 V at all four corners and at 0.1 V at slow_hot, and released at 0.15 and 0.2 V at all four. An earlier order that held vref at 0 V until pgood could therefore never start.
+
+The power-up has not been run with this order and the present compensator (signoff/pending, powerup_order). The runs of the second cut (`make powerup`, extracted core, 2026-12-23) started just after a por release that the run assumed, with the output discharged, both switches off, a 120 Ohm load and vref ramped from 0 V. Vout peaked at 1.2102 V at tt, 1.2139 V at slow_hot and 1.2135 V at slow_cold, under the 1.224 V limit, but at the end of the 35 us run vc still moved 16 to 21 mV in 2 us, so none of them passed its settle check. The first pulses took 0.92 to 1.26 A, because vc starts from the por clamp below the ramp valley. The fast_cold run did not finish. With vref present at 0.6 V from the start, which the start-up order avoids, the run at tt put 2.35 A into the inductor and took Vout to 1.553 V, with 5.75 V across the power PMOS.
 
 ## Results
 
@@ -138,7 +140,9 @@ The project needs ngspice (45), the IHP SG13G2 kit under `$PDK_ROOT`, Magic and 
 | `make` | Runs the convert bench at the typical corner and prints Vout, efficiency and frequency |
 | `make extracted` | Builds the core's layout, extracts it and merges its fingers (build/extracted/core_merged.spice) |
 | `make test` | What CI runs: pytest, then `signoff run` on each configuration in signoff/, then prints signoff/pending |
-| `make release`, `make powerup`, `make crossings` | Runs kept out of CI, from runs/extra.toml (results above) |
+| `make release`, `make powerup`, `make crossings`, `make por_vref` | Runs kept out of CI, from runs/extra.toml (results above) |
+| `make efficiency`, `make load_step_png`, `make startup_png`, `make model_png` | Runs for the datasheet's curves, and the curves drawn from them (scripts/plots.py, which needs matplotlib from requirements-plots.txt) |
+| `make plots` | Redraws the five curves from the runs already in build/ |
 | `make layout_png` | Redraws doc/core_layout.png from the layout |
 | `signoff sim signoff/bodrail.toml BENCH --corner tt` | One bench at one corner, while designing |
 
@@ -151,8 +155,9 @@ CI (.ci/run) installs the Python packages, checks that the tools are present, re
 | cells/ | One block a file, hand-written ngspice subcircuits |
 | bench/ | ngspice decks, one a bench; converter.sp is the template of the whole-converter benches |
 | layout/ | core.tcl (the drawn core), extblock.py, core_png.py, and extract.toml, which `make extracted` hands to `signoff extract` |
-| scripts/ | converter.py runs the trim search and the converter transients; measure.py holds the waveform measurements; fingers.py merges the extracted core's fingers |
+| scripts/ | converter.py runs the trim search and the converter transients; model_bench.py runs the model's block decks and the model; measure.py holds the waveform measurements; fingers.py merges the extracted core's fingers; plots.py draws the datasheet's curves |
+| model/ | loop.py, the averaged loop (power stage, modulator, type-III compensator, margins, DC output, noise, drift), and fit.py, the zeros and poles of the compensator's AC run |
 | signoff/ | bodrail.toml and core.toml (cells, benches, options, planted faults), the locked limits files, and pending |
 | runs/ | extra.toml, the runs kept out of CI |
-| tests/ | pytest tests of the measurement code, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
-| doc/ | Design review, design notes and the core's layout picture |
+| tests/ | pytest tests of the measurement code, the model and the plots' readers, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
+| doc/ | Datasheet, port note, design review, design notes and the curves (PNG, each named in the datasheet with its run) |
