@@ -55,7 +55,7 @@ Pins
 Absolute maximum ratings
 ------------------------
 
-The only rating available is the kit's 3.3 V rating of the sg13_hv devices. No pin rating beyond it has been characterized. The convert (100 mA) and light_load (10 mA) benches print the largest VDS, VGS and VGD of the power switches and the lowest sw. The table gives them from the CI run of a6036cd, extracted core.
+The only rating available is the kit's 3.3 V rating of the sg13_hv devices. No pin rating beyond it has been characterized. The convert (100 mA) and light_load (10 mA) benches print the largest VDS, VGS and VGD of the power switches and the lowest sw. The table gives them from the CI run of 8cd2076, extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -66,13 +66,13 @@ The only rating available is the kit's 3.3 V rating of the sg13_hv devices. No p
    * - VDS of the power PMOS, 100 mA
      - 4.33 V (tt), 4.04 V (slow_hot), 4.06 V (slow_cold), 4.59 V (fast_cold)
    * - VDS of the power PMOS, 10 mA
-     - 4.32 V (fast_cold)
+     - 4.33 V (fast_cold)
    * - VGD, 100 mA
      - 4.36 V (fast_cold)
    * - VGS
      - At the supply
    * - Lowest sw
-     - -0.99 to -1.05 V over the four corners
+     - -0.99 to -1.06 V over the four corners
    * - Rating of the sg13_hv devices
      - 3.3 V
 
@@ -124,7 +124,7 @@ Recommended operating conditions
 Electrical characteristics
 --------------------------
 
-The figures cover four corners: tt (typical models, 3.3 V, 27 °C), slow_hot (ss, 3.0 V, 105 °C), slow_cold (ss, 3.0 V, -40 °C) and fast_cold (ff, 3.6 V, -40 °C). The slow corners take the high rppd and cap_cmim corners and fast_cold the low ones. Typ is the tt figure, and min and max are taken over the four corners. The converter runs use the application circuit below with vref at 0.6 V and the trim code that the trim search picks at each corner. Every figure comes from the clean-clone CI run of commit a6036cd (``signoff run signoff/bodrail.toml``). In the benches marked "extracted core" the drawn core (bias_beta and the sawtooth) is simulated from its extracted netlist and every other block from its schematic.
+The figures cover four corners: tt (typical models, 3.3 V, 27 °C), slow_hot (ss, 3.0 V, 105 °C), slow_cold (ss, 3.0 V, -40 °C) and fast_cold (ff, 3.6 V, -40 °C). The slow corners take the high rppd and cap_cmim corners and fast_cold the low ones. Typ is the tt figure, and min and max are taken over the four corners. The converter runs use the application circuit below with vref at 0.6 V and the trim code that the trim search picks at each corner. Every figure comes from the clean-clone CI run of commit 8cd2076 (``signoff run signoff/bodrail.toml``). In the benches marked "extracted core" the drawn core (bias_beta and the sawtooth) is simulated from its extracted netlist and every other block from its schematic.
 
 .. list-table::
    :header-rows: 1
@@ -137,108 +137,108 @@ The figures cover four corners: tt (typical models, 3.3 V, 27 °C), slow_hot (ss
      - Unit
      - Run
    * - Vout at 40 mA, settled before the load step
-     - 1.1993
-     - 1.1993
+     - 1.1996
+     - 1.1996
+     - 1.2020
+     - V
+     - CI of 8cd2076, load_step, extracted core
+   * - Vout at 100 mA
+     - 1.1990
+     - 1.2010
+     - 1.2010
+     - V
+     - CI of 8cd2076, convert, extracted core
+   * - Vout at 125 mA, settled after the load step
+     - 1.1977
+     - 1.1996
+     - 1.1999
+     - V
+     - CI of 8cd2076, load_step, extracted core
+   * - Vout at 40 mA, 8 mismatch samples at tt
+     - 1.1974
+     -
      - 1.2019
      - V
-     - CI of a6036cd, load_step, extracted core
-   * - Vout at 100 mA
-     - 1.1989
-     - 1.2003
-     - 1.2003
-     - V
-     - CI of a6036cd, convert, extracted core
-   * - Vout at 125 mA, settled after the load step
-     - 1.2000
-     - 1.2006
-     - 1.2016
-     - V
-     - CI of a6036cd, load_step, extracted core
-   * - Vout at 40 mA, 8 mismatch samples at tt
-     - 1.1970
+     - CI of 8cd2076, load_step, extracted core
+   * - Vout at 125 mA, 8 mismatch samples at tt
+     - 1.1967
      -
      - 1.2017
      - V
-     - CI of a6036cd, load_step, extracted core
-   * - Vout at 125 mA, 8 mismatch samples at tt
-     - 1.1978
-     -
-     - 1.2025
-     - V
-     - CI of a6036cd, load_step, extracted core
+     - CI of 8cd2076, load_step, extracted core
    * - Efficiency at 100 mA (note 1)
-     - 91.17
-     - 92.49
-     - 93.22
+     - 91.21
+     - 92.54
+     - 93.24
      - %
-     - CI of a6036cd, convert, extracted core
+     - CI of 8cd2076, convert, extracted core
    * - Switching frequency, 100 mA
      - 3.924
      - 3.924
      - 4.058
      - MHz
-     - CI of a6036cd, convert, extracted core
+     - CI of 8cd2076, convert, extracted core
    * - Vout deviation, 40 to 125 mA step in 100 ns
-     - 27.98
-     - 31.83
-     - 36.77
+     - 29.80
+     - 31.63
+     - 37.03
      - mV
-     - CI of a6036cd, load_step, extracted core
+     - CI of 8cd2076, load_step, extracted core
    * - Recovery into ±1% after that step
-     - 2.56
-     - 3.03
-     - 3.93
+     - 3.01
+     - 3.53
+     - 4.67
      - us
-     - CI of a6036cd, load_step, extracted core
+     - CI of 8cd2076, load_step, extracted core
    * - Peak reverse inductor current, 10 mA (DCM)
-     - 4.34
+     - 4.33
      - 4.39
-     - 4.75
+     - 4.74
      - mA
-     - CI of a6036cd, light_load, extracted core
+     - CI of 8cd2076, light_load, extracted core
    * - Controller current on avin, gate drive excluded, 100 mA, tt only
      -
      - 0.639
      -
      - mA
-     - CI of a6036cd, convert, extracted core
+     - CI of 8cd2076, convert, extracted core
    * - Error OTA input offset, sigma of 30 mismatch samples at tt
      -
      - 0.853
      -
      - mV
-     - CI of a6036cd, ota_offset, schematic
+     - CI of 8cd2076, ota_offset, schematic
    * - Reference current after the 1 us and 100 us VIN ramps, the lesser
      - 6.89
      - 10.09
      - 11.16
      - uA
-     - CI of a6036cd, startup, extracted core
+     - CI of 8cd2076, startup, extracted core
    * - VIN at which por releases and pgood rises, 100 us ramp
      - 2.767
      - 2.886
      - 2.955
      - V
-     - CI of a6036cd, startup, extracted core
+     - CI of 8cd2076, startup, extracted core
    * - por release after VIN reaches 3.0 V, the later of the two ramps
      - 0.88
      - 1.11
      - 1.39
      - us
-     - CI of a6036cd, startup, extracted core
+     - CI of 8cd2076, startup, extracted core
    * - VIN at which por asserts and pgood falls, VIN dipping slowly to 2.4 V
      - 2.504
      - 2.613
      - 2.693
      - V
-     - CI of a6036cd, startup, extracted core
+     - CI of 8cd2076, startup, extracted core
 
-Note 1. The efficiency is the CI run's waveforms read again by scripts/converter.py, which takes the power stored in the output filter over the measuring window off the input power. The run itself printed the plain ratio of output to input power, 92.40, 90.37, 92.35 and 92.73% (tt, slow_hot, slow_cold, fast_cold).
+Note 1. The efficiency takes the power stored in the output filter over the measuring window off the input power (scripts/converter.py), because the filter's energy still changes slightly across the window.
 
 Loop
 ----
 
-The loop figures come from the averaged model (model/), which the model bench (scripts/model_bench.py) feeds with block runs at the same corner: the compensator with ota_fc as an AC run from fb to vc, ota_fc's open-loop gain and output resistance, the on-resistance of the power switches, and the sawtooth's levels and frequency at five temperatures on the extracted core. The stage is the board's L and C with a current-source load, in CCM at 100 and 125 mA and in DCM at 10 and 40 mA. The model leaves out the modulator's delay (pwm_comp, the latch and the drivers, about 17 ns in the first converter run at tt, which costs about 3 deg at 470 kHz) and the sampling of the PWM. The figures below are from the model bench runs of 2026-12-24 (``signoff sim signoff/bodrail.toml model``).
+The loop figures come from the averaged model (model/), which the model bench (scripts/model_bench.py) feeds with block runs at the same corner: the compensator with ota_fc as an AC run from fb to vc, ota_fc's open-loop gain and output resistance, the on-resistance of the power switches, and the sawtooth's levels and frequency at five temperatures on the extracted core. The stage is the board's L and C with a current-source load, in CCM at 100 and 125 mA and in DCM at 10 and 40 mA. The model leaves out the modulator's delay (pwm_comp, the latch and the drivers, about 17 ns in the first converter run at tt, which costs about 3 deg at 470 kHz) and the sampling of the PWM. The figures below are from the model bench in the CI run of 8cd2076.
 
 .. list-table::
    :header-rows: 1
@@ -290,7 +290,7 @@ The loop figures come from the averaged model (model/), which the model bench (s
      - 92
      - 184
 
-The output noise is an estimate: the compensator's .noise, referred to fb, is carried to Vout through the closed loop, because ngspice has no periodic noise analysis and its devices are silent in transient. The slow corners share one sawtooth sweep (ss at 3.0 V), so their drift is one figure. The model's Vout agrees with the transistors at 100 mA within the figure that the model_check bench prints (model_agreement, at most 6 mV).
+The output noise is an estimate: the compensator's .noise, referred to fb, is carried to Vout through the closed loop, because ngspice has no periodic noise analysis and its devices are silent in transient. The slow corners share one sawtooth sweep (ss at 3.0 V), so their drift is one figure. At 100 mA the model's Vout lies 0.82, 0.86, 1.14 and 0.19 mV from that of a transistor convert run at the same corner (model_check, CI of 8cd2076; model_agreement allows 6 mV).
 
 Application circuit
 -------------------
@@ -343,7 +343,7 @@ The host must apply this order:
 
 vref must not wait at 0 V. The sawtooth takes its thresholds from vref (its reference buffer sits at 2.5 times vref), so with vref at 0 V no clock pulse comes, and por, which counts clock pulses, never releases. With vref held still, por stayed low at 0.05 V at every corner and at 0.1 V at slow_hot, and released at 0.15 V and above at every corner (``make por_vref``, extracted core). At 0.2 V the converter starts towards 0.4 V when pgood rises.
 
-Vout then follows at twice the rate of vref, which takes about 130 mA into the 2.2 uF output capacitor. The slow last 10% lets the loop's lag on the ramp die out before Vout reaches its setting. The power-up has not been simulated with this order and the present compensator. The runs made before, with vref held at 0 V and the first cut's compensator (``make powerup``, extracted core), peaked under 1.224 V at tt, slow_hot and slow_cold but did not settle within the run. With vref present at 0.6 V from the start, the run at tt put 2.35 A into the inductor and took Vout to 1.553 V, with 5.75 V across the power PMOS, which is why the host must ramp vref.
+Vout then follows at twice the rate of vref, which takes about 130 mA into the 2.2 uF output capacitor. The slow last 10% lets the loop's lag on the ramp die out before Vout reaches its setting. The power-up has not been simulated to the end with this order and the present compensator (see Known limitations). The runs of the second cut (``make powerup``, extracted core), which ramped vref from 0 V after a release that the run assumed, peaked under 1.224 V at tt, slow_hot and slow_cold but did not settle within the run. With vref present at 0.6 V from the start, the run at tt put 2.35 A into the inductor and took Vout to 1.553 V, with 5.75 V across the power PMOS, which is why the host must ramp vref.
 
 Frequency trim
 ~~~~~~~~~~~~~~
@@ -384,9 +384,9 @@ Known limitations
 
 The items below are open in the project's list of unmet figures. The crossings are block benches run once at ff_hot_low (ff, 3.0 V, 105 °C), ss_bcs_hot (ss with best-case passives, 3.0 V, 105 °C) and ff_wcs_cold (ff with worst-case passives, 3.6 V, -40 °C) by ``make crossings`` on 2026-12-23, with the core extracted where the bench uses it.
 
-- The power PMOS sees up to 4.59 V VDS and 4.36 V VGD at fast_cold, above the 3.3 V rating, when sw undershoots in the dead time (CI of a6036cd, extracted core).
-- The power-up with the vref ramp does not settle within its 35 us run. Vout peaked at 1.2102 V (tt), 1.2139 V (slow_hot) and 1.2135 V (slow_cold), but vc still moved 16 to 21 mV in the last 2 us at 10 mA, and the fast_cold run did not finish. The first pulses take 0.92 to 1.26 A, because vc starts from the por clamp below the ramp valley (``make powerup``, extracted core).
-- After a release from 125 to 40 mA, Vout peaked at 1.2324 V at slow_hot, above the 1.224 V top of the regulation band, and had not settled after 18 us (3.98 mV in the last 2 us). A 12 us run at tt peaked at 1.227 V. The release was not run at slow_cold, at fast_cold or over mismatch (``make release``, extracted core, made with an earlier start of the converter runs at the clock edge).
+- The power PMOS sees up to 4.59 V VDS and 4.36 V VGD at fast_cold, above the 3.3 V rating, when sw undershoots in the dead time (CI of 8cd2076, extracted core).
+- The power-up with vref waiting at 0.2 V has not given a figure with the present compensator: a run at tt did not finish within the bench's 60 minutes on a shared machine (``make powerup``, 2026-12-24). The runs of the second cut, with vref ramped from 0 V after a release that the run assumed, peaked at 1.2102 V (tt), 1.2139 V (slow_hot) and 1.2135 V (slow_cold) but did not settle within 35 us, the fast_cold run did not finish, and the first pulses took 0.92 to 1.26 A, because vc starts from the por clamp below the ramp valley.
+- After a release from 125 to 40 mA, Vout peaked at 1.2324 V at slow_hot, above the 1.224 V top of the regulation band, and had not settled after 18 us (3.98 mV in the last 2 us). A 12 us run at tt peaked at 1.227 V. The release was not run at slow_cold, at fast_cold or over mismatch (``make release``, extracted core, made with the second cut's compensator and an earlier start of the converter runs at the clock edge).
 - por releases at 2.68 V at ff_hot_low and 2.61 V at ff_wcs_cold, below the 2.7 V floor, and never releases at ss_bcs_hot with VIN at 3.0 V, so a die at that crossing would not start at the bottom of the supply range (``make crossings``).
 - The zcd trips at 14.4 mA at ff_wcs_cold and 22.5 mA at ss_bcs_hot against 15 to 20 mA (``make crossings``). A 20-sample mismatch run of the zcd bench at tt gave a trip sigma of 3.7 mA, so the window holds in about half the dies (schematic). The light_load bench was not run at the crossings or over mismatch, so the reverse current there is not known.
 - ota_fc keeps 60 dB of gain only down to 0.425 V at ss_bcs_hot, against 0.4 V planned (``make crossings``).

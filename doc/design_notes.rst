@@ -182,7 +182,7 @@ Phase margin under 45 deg in the model
    Third attempt, adopted: the second with C2 at 131 fF, which holds vc against the kick, and R3 at 6 kOhm, which moves the R3 C3 pole up to give back the phase that the larger C2 takes (C2 alone gave 44.96 deg at fast_cold at 100 mA). The model gives 51.2, 53.4, 52.1 and 46.6 deg (tt, slow_hot, slow_cold, fast_cold), the least at 10 mA except at fast_cold, where it is at 100 mA, and 52.6 deg at 100 mA at tt. load_step now runs to 16 us for the tail of the lower first zero. At tt convert gave 1.2010 V, 92.54% and 3.924 MHz with 136 mV of ripple on vc (133 mV before).
 
 pgood never rose with vref at 0 V
-   The start-up order asked the host to hold vref at 0 V until pgood rose. The sawtooth's thresholds are fractions of its reference buffer's output, 2.5 vref, so with vref at 0 V the ramp sits still, no clock pulse comes, and por, which counts clock pulses, never releases. With vref held at one level (bench/por_vref.sp, make por_vref), por stayed low at 0.05 V at all four corners and at 0.1 V at slow_hot, and released at 0.15 V and above at all four. The host now raises vref to 0.2 V with VIN and ramps it from there after pgood (README, start-up). The power-up runs with this order are not made yet.
+   The start-up order asked the host to hold vref at 0 V until pgood rose. The sawtooth's thresholds are fractions of its reference buffer's output, 2.5 vref, so with vref at 0 V the ramp sits still, no clock pulse comes, and por, which counts clock pulses, never releases. With vref held at one level (bench/por_vref.sp, make por_vref), por stayed low at 0.05 V at all four corners and at 0.1 V at slow_hot, and released at 0.15 V and above at all four. The host now raises vref to 0.2 V with VIN and ramps it from there after pgood (README, start-up). A power-up run at tt with this order did not finish within the bench's 60 minutes on a machine shared with CI, so the order has no power-up figure yet.
 
 Noise of the rppd resistors
    The kit's rppd is an r3_cmc device, and ngspice's .noise lists each one's body and end contributions. In the compensator's own noise at vc from 10 Hz to 2 MHz, the rppd resistors give 1.0 to 1.3% of the power over the corners (model bench, adopted network); ota_fc's input pair and folding sinks give most of the rest. The model carries the compensator's noise, referred to fb, through the closed loop to Vout. This is an estimate only, because ngspice has no periodic noise analysis and the switching stages add nothing to it.

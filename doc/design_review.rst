@@ -196,5 +196,5 @@ The loop model and the datasheet's application circuit brought two more findings
    * - 13
      - With vref held at 0 V until pgood, the sawtooth does not run, so por never releases and pgood never rises.
      - The host raises vref to 0.2 V with VIN, waits for pgood and ramps vref from there. por releases at 0.15 V and above at every corner.
-     - make por_vref (README). The power-up runs with this order are not made yet (signoff/pending, powerup_order).
+     - make por_vref (README). The power-up with this order has no figure yet; a run at tt did not finish within 60 minutes (signoff/pending, powerup_order).
 

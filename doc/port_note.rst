@@ -3,7 +3,7 @@ Port note
 
 bodrail is a port of the voltage-mode converter in "A 1MHz, 3.3-V Synchronous Buck DC/DC Converter Using CMOS OTAs". It keeps that design's loop (section II.1, Synchronous Buck DC/DC Converter). An error OTA sets vc, an OTA comparator compares vc with a sawtooth from an OTA-C integrator, and non-overlapping control drives a PMOS and an NMOS switch, with a comparator that turns the NMOS off when the inductor current reaches zero. It also keeps the paper's idea of biasing the OTAs from a beta multiplier so that their Gm follows one resistor (section III, CMOS OTA). The table lists what we changed and why, and the paragraphs below it give the reasons that need more than a line.
 
-Figures marked CI come from the clean-clone CI run of a6036cd recorded in the README. "Extracted core" means that the bench simulated bias_beta and the sawtooth from the extracted layout of the core and every other block as a schematic. "Schematic" means a block bench in which every cell, bias_beta included, is a schematic. Values with no run named are design values of the cells.
+Figures marked CI come from the clean-clone CI run of 8cd2076 recorded in the README. "Extracted core" means that the bench simulated bias_beta and the sawtooth from the extracted layout of the core and every other block as a schematic. "Schematic" means a block bench in which every cell, bias_beta included, is a schematic. Values with no run named are design values of the cells.
 
 .. list-table::
    :header-rows: 1
@@ -63,19 +63,19 @@ Integral action
 
 In the paper the error amplifier is an OTA loaded by a resistor, so the duty is proportional to the error (eq. (1)). To hold a duty D that loop needs an error of D VM / (Gm1 RA), which moves with VIN, with the load across the DCM to CCM boundary, with the ramp amplitude and with Gm1 RA. This is why section III holds Gm1 over temperature. In bodrail ota_fc holds its inverting input at vref through the type-III network, so the steady Vout is vref times the divider ratio (two 250 kOhm rppd legs), up to the OTA's finite gain and offset, whatever the duty. We therefore use the beta multiplier's tracking for the sawtooth frequency instead. The network's zeros are split, near 55 kHz and 200 kHz at tt, one on each side of the 107 kHz resonance of the output filter, so that the DCM loop at 10 mA, which crosses near 45 kHz, also gets its phase back, and its poles sit near 2.1 MHz (model bench; design notes, phase margin under 45 deg).
 
-Integral action asks for DC gain and a low offset rather than a precise Gm. ota_fc gives 80.85 to 82.34 dB of DC gain over the four corners (CI, ota_fc_ac, schematic) and an offset sigma of 0.853 mV over 30 samples (CI, ota_offset, schematic). Vout reads 1.1989 to 1.2003 V at 100 mA over the corners (CI, convert, extracted core) and 1.1970 to 1.2025 V at 40 and 125 mA over eight mismatch samples at tt (CI, load_step, extracted core), inside the specification's 1.2 V +/- 2%.
+Integral action asks for DC gain and a low offset rather than a precise Gm. ota_fc gives 80.85 to 82.34 dB of DC gain over the four corners (CI, ota_fc_ac, schematic) and an offset sigma of 0.853 mV over 30 samples (CI, ota_offset, schematic). Vout reads 1.1990 to 1.2010 V at 100 mA over the corners (CI, convert, extracted core) and 1.1967 to 1.2019 V at 40 and 125 mA over eight mismatch samples at tt (CI, load_step, extracted core), inside the specification's 1.2 V +/- 2%.
 
 Frequency and process
 ---------------------
 
-Going from 1 to 4 MHz lets the inductor shrink from 15 to 1 uH and the capacitor from 47 to 2.2 uF, which puts the LC resonance at 107 kHz (design review, first reading 2). At 10 mA, 3.6 V and fast_cold the DCM on-time is only 25 to 26 ns by the design review's hand estimate, so the minimum on-time must stay under 20 ns, and it measures 9.85 to 16.32 ns (CI, pwm_comp, schematic). Efficiency at 100 mA is 91.17 to 93.22% over the corners (CI, convert, extracted core, read again with the filter's stored energy taken off, as the README explains). The paper reports 80% or more from 40 to 125 mA at 3.3 V (section IV).
+Going from 1 to 4 MHz lets the inductor shrink from 15 to 1 uH and the capacitor from 47 to 2.2 uF, which puts the LC resonance at 107 kHz (design review, first reading 2). At 10 mA, 3.6 V and fast_cold the DCM on-time is only 25 to 26 ns by the design review's hand estimate, so the minimum on-time must stay under 20 ns, and it measures 9.85 to 16.32 ns (CI, pwm_comp, schematic). Efficiency at 100 mA is 91.21 to 93.24% over the corners (CI, convert, extracted core, with the filter's stored energy taken off). The paper reports 80% or more from 40 to 125 mA at 3.3 V (section IV).
 
-The hv devices are rated at 3.3 V, and VIN reaches 3.6 V. In the dead time sw undershoots to -0.99 to -1.05 V, and the power PMOS then sees 4.04 to 4.59 V across drain and source (CI, convert, extracted core). This stress is open in the pending list (device_stress).
+The hv devices are rated at 3.3 V, and VIN reaches 3.6 V. In the dead time sw undershoots to -0.99 to -1.06 V, and the power PMOS then sees 4.04 to 4.59 V across drain and source (CI, convert, extracted core). This stress is open in the pending list (device_stress).
 
 Ramp comparator, integrator and trim
 ------------------------------------
 
-In the paper the Schmitt trigger's thresholds are R2 (IR +/- IB2), a resistor times bias currents, and the integrator runs saturated, so the frequency is IB3 / (2 C R2 IB2) (eq. (4)). An OTA with resistive positive feedback sets its hysteresis from its output swing, which moves with avin and the corner (design review, departures from the block list). In bodrail both thresholds are taps of an rppd string hung from the reference buffer's output (2.5 vref, 1.5 V), so the ramp runs about 1.0 V, from vl near 0.5 V to the threshold near 1.45 V, and its amplitude follows the reference. The comparator's cross-coupled load (ratio 0.75) adds gain but no hysteresis, and a 10 uA sink, switched onto one side after each trip, holds the comparator until the reset has pulled the ramp well below the threshold.
+In the paper the Schmitt trigger's thresholds are R2 (IR +/- IB2), a resistor times bias currents, and the integrator runs saturated, so the frequency is IB3 / (2 C R2 IB2) (eq. (4)). Those thresholds follow the resistor and the bias currents rather than the reference. In bodrail both thresholds are taps of an rppd string hung from the reference buffer's output (2.5 vref, 1.5 V), so the ramp runs about 1.0 V, from vl near 0.5 V to the threshold near 1.45 V, and its amplitude follows the reference. The comparator's cross-coupled load (ratio 0.75) adds gain but no hysteresis, and a 10 uA sink, switched onto one side after each trip, holds the comparator until the reset has pulled the ramp well below the threshold.
 
 The integrator pair runs linearly at 0.15 V across its inputs, so its current is Gm times a fixed voltage and the period is 6.7 RC. The pair matches the beta multiplier's unit device in type, length and current density, in strong inversion, so its Gm is 1/R. A saturated pair would copy its tail current, which drifts like the reference current rather than like Gm. The integrator's Gm drifts by 64.95 to 96.24 ppm/C (box method, -40 to 105 C) at tt, slow_hot and fast_cold (CI, gm_drift, extracted core), under the specification's 150 ppm/C stretch. The paper gives 150 ppm/C over 0 to 100 C for its compensated error-amplifier OTA (section IV). The ramp resets in 6.31 to 8.08 ns (CI, sawtooth, extracted core).
 
@@ -91,7 +91,7 @@ droop and the crossover
 
 At 40 mA the converter runs in DCM, where the duty is 0.13 to 0.16 below the CCM duty at 125 mA, and with a 200 kHz crossover the linear loop alone would sag about 100 mV on the 40 to 125 mA step, against the specification's 60 mV (design review, first reading 1, hand estimate). droop compares fb with a 3 us copy of itself set 4.5 mV lower. While fb falls below that copy and also lies below 1.182 V, droop drives 0.15 uA across C1, into boost and out of the OTA's inverting node, so that vc climbs without a kick through R2. droop has its own trip pair, with an offset sigma of 0.671 mV over 30 samples (CI, droop_trip, schematic).
 
-With the first network's 200 kHz crossover the step took more than 10 us to recover and overshot once droop helped (design review, review of the first cut, 6). The loop now crosses at 441 to 499 kHz at 100 mA and at 38 to 51 kHz at 10 mA, with 46.6 to 53.4 deg at the worst load of each corner (model bench, every corner, schematic blocks on the extracted core). The second network, with both zeros near 125 kHz, had given only 39.9 to 44.9 deg at 10 mA, and the split zeros of the present one fixed that (design notes). The step figures of the present network are in the README.
+With the first network's 200 kHz crossover the step took more than 10 us to recover and overshot once droop helped (design review, review of the first cut, 6). The loop now crosses at 441 to 499 kHz at 100 mA and at 38 to 51 kHz at 10 mA, with 46.6 to 53.4 deg at the worst load of each corner (model bench, every corner, schematic blocks on the extracted core). The second network, with both zeros near 125 kHz, had given only 39.9 to 44.9 deg at 10 mA, and the split zeros of the present one fixed that (design notes). The step deviates by 29.8 to 37.0 mV and recovers in 3.0 to 4.7 us (CI, load_step, extracted core), against the specification's 60 mV and 20 us.
 
 Reference and start-up
 ----------------------

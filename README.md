@@ -37,33 +37,33 @@ There is no soft start on chip yet, so the host must bring vref up. It holds vre
 
 vref must not wait at 0 V. The sawtooth's thresholds are fractions of 2.5 vref, so with vref at 0 V the clock does not run, and por, which counts clock pulses, never releases. With vref held still (`make por_vref`, extracted core, 2026-12-24), por stayed low at 0.05 V at all four corners and at 0.1 V at slow_hot, and released at 0.15 and 0.2 V at all four. An earlier order that held vref at 0 V until pgood could therefore never start.
 
-The power-up has not been run with this order and the present compensator (signoff/pending, powerup_order). The runs of the second cut (`make powerup`, extracted core, 2026-12-23) started just after a por release that the run assumed, with the output discharged, both switches off, a 120 Ohm load and vref ramped from 0 V. Vout peaked at 1.2102 V at tt, 1.2139 V at slow_hot and 1.2135 V at slow_cold, under the 1.224 V limit, but at the end of the 35 us run vc still moved 16 to 21 mV in 2 us, so none of them passed its settle check. The first pulses took 0.92 to 1.26 A, because vc starts from the por clamp below the ramp valley. The fast_cold run did not finish. With vref present at 0.6 V from the start, which the start-up order avoids, the run at tt put 2.35 A into the inductor and took Vout to 1.553 V, with 5.75 V across the power PMOS.
+The power-up has not been run to the end with this order and the present compensator: a run at tt did not finish within the bench's 60 minutes on a machine shared with CI (`make powerup`, 2026-12-24; signoff/pending, powerup_order). The runs of the second cut (`make powerup`, extracted core, 2026-12-23) started just after a por release that the run assumed, with the output discharged, both switches off, a 120 Ohm load and vref ramped from 0 V. Vout peaked at 1.2102 V at tt, 1.2139 V at slow_hot and 1.2135 V at slow_cold, under the 1.224 V limit, but at the end of the 35 us run vc still moved 16 to 21 mV in 2 us, so none of them passed its settle check. The first pulses took 0.92 to 1.26 A, because vc starts from the por clamp below the ramp valley. The fast_cold run did not finish. With vref present at 0.6 V from the start, which the start-up order avoids, the run at tt put 2.35 A into the inductor and took Vout to 1.553 V, with 5.75 V across the power PMOS.
 
 ## Results
 
-The core is simulated from its extracted netlist in every bench that uses it (convert, light_load, load_step, startup, sawtooth and gm_drift); the other blocks are schematics. Every row comes from the clean-clone .ci/run of commit a6036cd on 2026-12-23 (`signoff run signoff/bodrail.toml`); the block rows gave the same figures as the `signoff sim` run of every block bench made earlier that day. The efficiency row is that run's waveforms read again by the present scripts/converter.py, which takes the power stored in the output filter over the window off the input (design notes, efficiency read while the output filter still swung); the run itself printed the plain ratio, 92.40, 90.37, 92.35 and 92.73%. A blank cell is a corner that the row does not take, and a dash is a run that gave no figure, for the reason in signoff/pending. Rows below the stretch rows are the project's own, from the block budgets of the plan.
+The core is simulated from its extracted netlist in every bench that uses it (convert, light_load, load_step, model, model_check, startup, sawtooth and gm_drift); the other blocks are schematics. Every row comes from the clean-clone .ci/run of commit 8cd2076 on 2026-12-24 (`signoff run signoff/bodrail.toml`, verdict SIGNOFF PASS, every row met and the three planted faults caught). loop_phase_margin is the least margin of the averaged loop over 10, 40, 100 and 125 mA (model), and model_agreement the difference between the model's Vout at 100 mA and a transistor convert run at the same corner. A blank cell is a corner that the row does not take. Rows below the stretch rows are the project's own, from the block budgets of the plan.
 
 | Row | Limit | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
-| regulation_tt | 1.176 to 1.224 V | 1.2003 |  |  |  |
-| regulation | 1.176 to 1.224 V | 1.2003 | 1.1989 | 1.1990 | 1.2003 |
-| vout_40ma | 1.176 to 1.224 V | 1.1993 | 1.2019 | 1.2002 | 1.1995 |
-| vout_125ma | 1.176 to 1.224 V | 1.2006 | 1.2016 | 1.2000 | 1.2004 |
-| vout_40ma_mismatch | 1.176 to 1.224 V | 1.1970 to 1.2017 over 8 samples |  |  |  |
-| vout_125ma_mismatch | 1.176 to 1.224 V | 1.1978 to 1.2025 over 8 samples |  |  |  |
-| efficiency | at least 70 % | 92.49 | 91.17 | 93.22 | 92.83 |
-| switching_frequency | 3.2 to 4.8 MHz | 3.924 | 3.945 | 3.990 | 4.058 |
+| regulation_tt | 1.176 to 1.224 V | 1.2010 |  |  |  |
+| regulation | 1.176 to 1.224 V | 1.2010 | 1.1993 | 1.1990 | 1.2004 |
+| vout_40ma | 1.176 to 1.224 V | 1.1996 | 1.2020 | 1.2000 | 1.1997 |
+| vout_125ma | 1.176 to 1.224 V | 1.1996 | 1.1996 | 1.1977 | 1.1999 |
+| vout_40ma_mismatch | 1.176 to 1.224 V | 1.1974 to 1.2019 over 8 samples |  |  |  |
+| vout_125ma_mismatch | 1.176 to 1.224 V | 1.1967 to 1.2017 over 8 samples |  |  |  |
+| efficiency | at least 70 % | 92.54 | 91.21 | 93.24 | 92.82 |
+| switching_frequency | 3.2 to 4.8 MHz | 3.924 | 3.946 | 3.991 | 4.058 |
 | gm_drift | at most 500 ppm/C | 64.95 | 96.24 |  | 83.99 |
-| step_deviation | at most 60 mV | 31.83 | 36.51 | 36.77 | 27.98 |
-| step_recovery | at most 20 us | 3.03 | 3.54 | 3.93 | 2.56 |
-| reverse_current | at most 30 mA | 4.39 | 4.40 | 4.75 | 4.34 |
+| step_deviation | at most 60 mV | 31.63 | 37.03 | 36.64 | 29.80 |
+| step_recovery | at most 20 us | 3.53 | 4.25 | 4.67 | 3.01 |
+| reverse_current | at most 30 mA | 4.39 | 4.39 | 4.74 | 4.33 |
 | controller_current | at most 1 mA | 0.639 |  |  |  |
 | error_ota_offset | at most 1.5 mV | sigma 0.853 over 30 samples |  |  |  |
 | bias_startup | at least 1 uA | 10.09 | 11.16 | 6.89 | 9.08 |
-| loop_phase_margin | at least 45 deg | – | – | – | – |
-| model_agreement | at most 6 mV | – | – | – | – |
+| loop_phase_margin | at least 45 deg | 51.16 | 53.44 | 52.08 | 46.59 |
+| model_agreement | at most 6 mV | 0.82 | 0.86 | 1.14 | 0.19 |
 | gm_drift_stretch (stretch) | at most 150 ppm/C | 64.95 | 96.24 |  | 83.99 |
-| efficiency_stretch (stretch) | at least 80 % | 92.49 |  |  |  |
+| efficiency_stretch (stretch) | at least 80 % | 92.54 |  |  |  |
 | pwm_delay_low | at most 10 ns | 7.27 | 7.14 | 9.02 | 6.94 |
 | pwm_delay_high | at most 10 ns | 7.40 | 7.76 | 9.37 | 6.93 |
 | min_on_time | at most 20 ns | 12.59 | 16.32 | 14.70 | 9.85 |
@@ -93,7 +93,23 @@ The core is simulated from its extracted netlist in every bench that uses it (co
 
 signoff/core.toml passed (SIGNOFF PASS) with DRC, LVS, the extraction and gm_drift_extracted at 64.95, 96.24 and 83.99 ppm/C (tt, slow_hot, fast_cold).
 
-The power devices see more than their rating. In the convert runs of the same CI run the largest VDS on the power PMOS is 4.33 V at tt, 4.04 V at slow_hot, 4.06 V at slow_cold and 4.59 V at fast_cold, and the largest gate-to-drain voltage 4.36 V (fast_cold), reached when sw undershoots to -0.99 to -1.05 V in the dead time, while VGS stays at the supply. At 10 mA (light_load) the PMOS sees at most 4.32 V (fast_cold). The kit rates the hv devices at 3.3 V.
+The power devices see more than their rating. In the convert runs of the same CI run the largest VDS on the power PMOS is 4.33 V at tt, 4.04 V at slow_hot, 4.06 V at slow_cold and 4.59 V at fast_cold, and the largest gate-to-drain voltage 4.36 V (fast_cold), reached when sw undershoots to -0.99 to -1.06 V in the dead time, while VGS stays at the supply. At 10 mA (light_load) the PMOS sees at most 4.33 V (fast_cold). The kit rates the hv devices at 3.3 V.
+
+### Loop model
+
+The model bench fits the compensator's AC run at each corner and computes the averaged loop (model/). Its figures in the same CI run:
+
+| Figure (model) | tt | slow_hot | slow_cold | fast_cold |
+|---|---|---|---|---|
+| Phase margin at 10 / 40 / 100 mA (deg) | 51.2 / 73.3 / 52.6 | 53.4 / 76.7 / 56.6 | 52.1 / 74.8 / 54.3 | 47.8 / 68.5 / 46.6 |
+| Crossover at 10 / 100 mA (kHz) | 44.2 / 470 | 38.0 / 499 | 37.6 / 483 | 50.6 / 441 |
+| Vout at 100 mA, model / transistors (V) | 1.2002 / 1.2010 | 1.2001 / 1.1993 | 1.2001 / 1.1990 | 1.2002 / 1.2004 |
+| Output noise, 10 Hz to 2 MHz (uV rms, estimate) | 63 | 67 | 52 | 59 |
+| Sawtooth drift, -40 to 105 C (ppm/C) | 130 | 92 | 92 | 184 |
+
+The 125 mA margin equals the 100 mA one to the first decimal, because the stage has a current-source load. The noise is an estimate from the compensator's .noise carried through the loop, since ngspice has no periodic noise analysis. The rppd resistors give 1.0 to 1.3% of the compensator's noise power. The Bode plot and the frequency against temperature are in the datasheet.
+
+The efficiency sweep at tt (`make efficiency`, extracted core, 2026-12-24, present compensator) gave 70.91, 84.95, 88.92, 91.69, 92.54 and 92.73% at 10, 25, 40, 70, 100 and 125 mA, with Vout between 1.1995 and 1.2010 V.
 
 ### Load release
 
@@ -123,7 +139,7 @@ The 125 to 40 mA release (`make release`, extracted core, made with the earlier 
 
 ### CPU time
 
-CPU times are user plus system time on one thread for each run, as the converter benches print them (cpu_seconds) in the CI run of a6036cd, with eight runs sharing eight cores; each includes the trim search, the operating point and the first runs. convert took 410 s (slow_hot) to 566 s (fast_cold), load_step 1,068 s (slow_hot) to 1,610 s (slow_cold) at the corners and 1,101 to 1,178 s in the 8 samples, and light_load, which makes two first runs at 10 mA, 1,000 s (slow_hot) to 1,282 s (fast_cold). At tt, convert took 457 s, load_step 1,136 s and light_load 1,153 s. That is over the 4 minutes planned for each run, and the 12 load_step runs alone take about 3.9 CPU hours, so CI is over its 150 CPU minutes (signoff/pending: converter_cpu, ci_cpu). The clean-clone .ci/run took 407 CPU minutes (24,365 s user and 64 s system) and 54.0 minutes of wall time on 8 cores, with the verdicts SIGNOFF OPEN for bodrail (41 of 43 rows met; the two open rows wait for the model) and SIGNOFF PASS for the core.
+CPU times are user plus system time on one thread for each run, as the converter benches print them (cpu_seconds) in the CI run of 8cd2076, with eight or more runs sharing eight cores (an efficiency sweep and a power-up run outside CI shared the machine for part of it); each includes the trim search, the operating point and the first runs. convert took 469 s (slow_hot) to 638 s (fast_cold), load_step, now 16 us long, 1,330 s (slow_hot) to 1,823 s (fast_cold) at the corners and 1,321 to 1,401 s in the 8 samples, light_load, which makes two first runs at 10 mA, 1,109 s (slow_hot) to 1,581 s (fast_cold), and model_check, the model and one convert run, 472 to 647 s. At tt, convert took 530 s, load_step 1,435 s and light_load 1,239 s. That is over the 4 minutes planned for each run, and the 12 load_step runs alone take about 5.1 CPU hours, so CI is over its 150 CPU minutes (signoff/pending: converter_cpu, ci_cpu). The clean-clone .ci/run took 531 CPU minutes (31,744 s user and 91 s system) and 75.9 minutes of wall time on 8 cores, with the verdict SIGNOFF PASS for both configurations.
 
 ## Layout
 
