@@ -109,6 +109,11 @@ RAMP_SPAN = 0.6e-6
 DCM_CURRENT = 2e-3
 DCM_IDLE = 0.1
 
+# sw below this after a PMOS turn-off is counted as undershoot, within this span of the turn-off
+SW_LOW = -0.5
+FALL_SPAN = 10e-9
+RING_DELAY = 30e-9
+
 SETTLE_WINDOW = 2e-6
 SETTLE_VOUT = 2e-3
 SETTLE_VC = 10e-3
@@ -438,13 +443,64 @@ def settle_check(time, waves, stop):
     return vout, vc
 
 
-def stress(waves):
-    pvin, sw, gp, gn, pgnd = (waves[f"v({node})"] for node in ("pvin", "sw", "xdut.gp", "xdut.gn", "pgnd"))
-    vds = {"pmos": float(max(pvin - sw)), "nmos": float(max(sw - pgnd)), "supply": float(max(pvin - pgnd))}
-    vgs = {"pmos": float(max(pvin - gp)), "nmos": float(max(gn - pgnd))}
-    vgd = {"pmos": float(max(abs(gp - sw))), "nmos": float(max(abs(gn - sw)))}
-    return {"vds_max_v": measure.worst(vds)[1], "vgs_max_v": measure.worst(vgs)[1], "vgd_max_v": measure.worst(vgd)[1],
-            "sw_min_v": float(min(sw - pgnd))}
+def stress(waves, start, end):
+    """Largest voltages on the power switches and their final drivers between start and end, and the part of
+    each above VIN at that instant (the excursion of sw or a gate outside the rails)."""
+    time = waves["time"]
+    window = (time >= start) & (time <= end)
+    pvin, sw, gp, gn, pgnd = (waves[f"v({node})"][window] for node in ("pvin", "sw", "xdut.gp", "xdut.gn", "pgnd"))
+    vin = pvin - pgnd
+    across = {
+        "vds": {"pmos": pvin - sw, "nmos": sw - pgnd},
+        "vgs": {"pmos": pvin - gp, "nmos": gn - pgnd},
+        "vgd": {"pmos": np.abs(gp - sw), "nmos": np.abs(gn - sw)},
+        "driver": {"gp_high": pvin - gp, "gp_low": gp - pgnd, "gn_high": pvin - gn, "gn_low": gn - pgnd},
+    }
+    found = {"vin_max_v": float(np.max(vin))}
+    for kind, devices in across.items():
+        found[f"{kind}_max_v"] = measure.worst({name: float(np.max(volts)) for name, volts in devices.items()})[1]
+        found[f"{kind}_over_vin_v"] = max(0.0, measure.worst({name: float(np.max(volts - vin))
+                                                               for name, volts in devices.items()})[1])
+    found["sw_min_v"] = float(np.min(sw - pgnd))
+    found["sw_max_v"] = float(np.max(sw - pgnd))
+    return found
+
+
+def switch_states(waves):
+    """Each time point's state: PMOS on, NMOS on, both off just after the PMOS turn-off, or both off otherwise."""
+    time = waves["time"]
+    mid = (waves["v(pvin)"] - waves["v(pgnd)"]) / 2
+    pmos = waves["v(xdut.gp)"] - waves["v(pgnd)"] < mid
+    nmos = (waves["v(xdut.gn)"] - waves["v(pgnd)"] > mid) & ~pmos
+    turn_offs = measure.crossings(time, waves["v(xdut.gp)"] - waves["v(pgnd)"] - mid, 0.0, "rise")
+    after = np.zeros_like(pmos)
+    for edge in turn_offs:
+        after |= (time >= edge) & (time < edge + FALL_SPAN)
+    falling = after & ~pmos & ~nmos
+    return {"pmos": pmos, "nmos": nmos, "falling": falling, "off": ~pmos & ~nmos & ~falling}
+
+
+def edge_figures(waves, start, end, vdd):
+    """Time points per microsecond and their shares by switch state, and the longest undershoot of sw
+    below SW_LOW after a PMOS turn-off, over the whole cycles from start to end."""
+    time = waves["time"]
+    rate, shares = measure.point_shares(time, switch_states(waves), start, end)
+    found = {"points_per_us": rate * 1e-6}
+    found |= {f"points_{name}_pct": share * 100 for name, share in shares.items()}
+    turn_offs = measure.crossings(time, waves["v(xdut.gp)"], vdd / 2, "rise")
+    turn_offs = turn_offs[(turn_offs >= start) & (turn_offs <= end - FALL_SPAN)]
+    found["sw_low_ns"] = measure.time_below(time, waves["v(sw)"] - waves["v(pgnd)"], SW_LOW, turn_offs,
+                                            FALL_SPAN) * 1e9
+    return found
+
+
+def ring_figures(waves, start, end, vdd):
+    """Peak of sw about Vout from RING_DELAY after each NMOS turn-off to the next PMOS turn-on."""
+    time = waves["time"]
+    offs = measure.crossings(time, waves["v(xdut.gn)"], vdd / 2, "fall")
+    ons = measure.crossings(time, waves["v(xdut.gp)"], vdd / 2, "fall")
+    offs = offs[(offs >= start) & (offs <= end)]
+    return {"ring_peak_v": measure.ring_peak(time, waves["v(sw)"] - waves["v(vout)"], offs, ons, RING_DELAY)}
 
 
 def figures(name, waves, vdd):
@@ -486,7 +542,8 @@ def figures(name, waves, vdd):
         else:
             window = (time >= start) & (time <= end)
             found["reverse_ma"] = measure.reverse_peak(waves["i(vil)"][window]) * 1e3
-        found |= stress(waves)
+            found |= ring_figures(waves, start, end, vdd)
+        found |= stress(waves, start, end) | edge_figures(waves, start, end, vdd)
     elif name in ("load_step", "release"):
         step = bench["step"]
         first, last = ("40ma", "125ma") if name == "load_step" else ("125ma", "40ma")
@@ -510,14 +567,15 @@ def figures(name, waves, vdd):
             settled(stop)
             start, end = cycles(stop - SETTLE_WINDOW, stop)
             found["vout_v"] = measure.average(time, waves["v(vout)"], start, end)
-        found |= stress(waves)
+        found |= stress(waves, time[0], time[-1])
     return found
 
 
-def run(name, env, load=None):
+def run(name, env, load=None, trim=None):
     """Trim search, start and one converter run; returns its figures, the run's own figures first.
 
-    load, in amperes, replaces the bench's load from the start (the efficiency sweep outside CI).
+    load, in amperes, replaces the bench's load from the start (the efficiency sweep outside CI), and trim
+    is a trim search already made on this corner.
     """
     if name not in BENCHES:
         raise BenchError(f"no converter bench {name!r}: one of {', '.join(BENCHES)}")
@@ -528,7 +586,7 @@ def run(name, env, load=None):
         # every step below reads the bench from BENCHES, and this process runs one bench only
         bench = BENCHES[name] = bench | {"load": [(0, load)]}
     before = os.times()
-    code, fsw, ramp = trim_search(env)
+    code, fsw, ramp = trim or trim_search(env)
     held = operating_point(env, name, code, ramp)
     if bench.get("discharged"):
         # just after power-good: both switches off, the ramp at its valley
@@ -552,8 +610,27 @@ def report(found):
             print(f"{key} = {one:.6g}")
 
 
+def checked_convert(env):
+    """The model at the corner, then the convert run from the same trim search, and the model's Vout error."""
+    sys.path.insert(0, str(ROOT))
+    from scripts import model_bench
+
+    before = os.times()
+    trim = trim_search(env)
+    model = model_bench.model(env, trim)
+    found = run("convert", env, trim=trim)
+    after = os.times()
+    found["cpu_seconds"] = after.children_user + after.children_system - before.children_user - before.children_system
+    return found | {"model_vout_v": model["vout_v"], "model_error_mv": abs(model["vout_v"] - found["vout_v"]) * 1e3,
+                    "model_phase_margin_100ma_deg": model["phase_margin_100ma_deg"]}
+
+
 def main(name, load=None):
-    report(run(name, environment() if name in BENCHES else {}, load))
+    if name == "convert" and load is None:
+        found = checked_convert(environment())
+    else:
+        found = run(name, environment() if name in BENCHES else {}, load)
+    report(found)
 
 
 if __name__ == "__main__":

@@ -187,3 +187,63 @@ def worst(figures, larger_is_worse=True):
 def settling(time, value, stop, window):
     """Change of the mean between the two windows that end at stop."""
     return average(time, value, stop - window, stop) - average(time, value, stop - 2 * window, stop - window)
+
+
+def time_below(time, value, level, starts, span):
+    """Longest stretch that value spends below level within span after each start, one stretch an edge."""
+    if len(starts) == 0:
+        raise WaveError("no edge to measure a stretch after")
+    longest = 0.0
+    for start in starts:
+        if start + span > time[-1]:
+            raise WaveError(f"an edge at {start:g} s leaves less than {span:g} s of record")
+        falls = crossings(time, value, level, "fall")
+        falls = falls[(falls >= start) & (falls <= start + span)]
+        if len(falls) == 0:
+            continue
+        rises = crossings(time, value, level, "rise")
+        rises = rises[rises > falls[0]]
+        if len(rises) == 0:
+            raise WaveError(f"value stays below {level:g} to the end of the record after {falls[0]:g} s")
+        longest = max(longest, float(rises[0] - falls[0]))
+    return longest
+
+
+def point_shares(time, states, start, stop):
+    """Time points per second between start and stop, and the share of them in each named state.
+
+    states maps a name to a boolean array over the record; every point in the window must be in exactly one.
+    """
+    inside = (time >= start) & (time <= stop)
+    if not stop > start or inside.sum() < 2:
+        raise WaveError(f"no points between {start:g} and {stop:g} s")
+    if not states:
+        raise WaveError("no state to share the points among")
+    counts = np.zeros(inside.sum(), dtype=int)
+    for flags in states.values():
+        counts += flags[inside].astype(int)
+    if np.any(counts != 1):
+        raise WaveError(f"{int(np.sum(counts != 1))} points fall in no state or in more than one")
+    shares = {name: float(flags[inside].sum()) / inside.sum() for name, flags in states.items()}
+    return inside.sum() / (stop - start), shares
+
+
+def ring_peak(time, value, offs, ons, delay):
+    """Largest magnitude of value from delay after each off edge to the first on edge after it.
+
+    Off edges with no on edge after them, or whose on edge comes before the delay ends, are skipped;
+    none left is an error.
+    """
+    peak, windows = 0.0, 0
+    for off in offs:
+        later = ons[ons > off]
+        if len(later) == 0 or later[0] <= off + delay:
+            continue
+        inside = (time >= off + delay) & (time <= later[0])
+        if not inside.any():
+            raise WaveError(f"no point between {off + delay:g} and {later[0]:g} s")
+        peak = max(peak, float(np.max(np.abs(value[inside]))))
+        windows += 1
+    if not windows:
+        raise WaveError(f"no off edge is followed by an on edge later than {delay:g} s")
+    return peak

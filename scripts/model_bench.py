@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Loop model benches: block runs at the corner, then the averaged loop, and its check against a converter run."""
+"""Loop model bench: block runs at the corner, then the averaged loop."""
 
 import math
 import re
@@ -98,10 +98,10 @@ def stage(s, vdd, load, fsw, r_pmos, r_nmos):
     return loop.ccm_control_to_output(s, vdd, converter.INDUCTOR, series, converter.COUT, ESR)
 
 
-def model(env):
+def model(env, trim=None):
     """Block runs at the corner, then the loop at each load; writes the Bode and temperature tables."""
     vdd, temp = float(env["vdd"]), float(env["temp"])
-    code, _, _ = converter.trim_search(env)
+    code, _, _ = trim or converter.trim_search(env)
     saw = sawtooth_over_temperature(env, code)
     if temp not in saw:
         raise BenchError(f"the corner's {temp:g} C is not one of the sawtooth runs' temperatures")
@@ -197,20 +197,10 @@ def write_temperature(path, saw):
     np.savetxt(path, rows, header="temp_c fsw_mhz ramp_low_v ramp_high_v", fmt="%.6g")
 
 
-def model_check(env):
-    found = model(env)
-    transistors = converter.run("convert", env)
-    return {"model_vout_v": found["vout_v"], "transistor_vout_v": transistors["vout_v"],
-            "phase_margin_100ma_deg": found["phase_margin_100ma_deg"],
-            "cpu_seconds": transistors["cpu_seconds"], "attempt": transistors["attempt"],
-            "vout_error_mv": abs(found["vout_v"] - transistors["vout_v"]) * 1e3}
-
-
 def main(name):
-    benches = {"model": model, "model_check": model_check}
-    if name not in benches:
-        raise BenchError(f"no model bench {name!r}: one of {', '.join(benches)}")
-    found = benches[name](converter.environment())
+    if name != "model":
+        raise BenchError(f"no model bench {name!r}: the convert bench runs the model with its converter run")
+    found = model(converter.environment())
     print("# model figures are of the averaged loop; noise_estimate_uv is an estimate from .noise (no periodic noise)")
     converter.report(found)
 

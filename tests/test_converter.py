@@ -300,3 +300,36 @@ def test_corner_ramp_of_a_short_run_fails():
 def test_load_override_only_for_a_steady_bench(name, load):
     with pytest.raises(converter.BenchError, match="takes no load"):
         converter.run(name, {}, load)
+
+
+def switching_waves(undershoot=-1.0, width=2e-9, period=250e-9, cycles=4, step=0.05e-9):
+    """PMOS on for 60 ns from each period's start, NMOS on from 3 ns after its turn-off until 200 ns,
+    sw at undershoot for width after the PMOS turn-off."""
+    time = np.arange(0, period * cycles, step)
+    phase = np.mod(time, period)
+    pmos = phase < 60e-9
+    nmos = (phase >= 63e-9) & (phase < 200e-9)
+    sw = np.where(pmos, 3.3, np.where((phase >= 60e-9) & (phase < 60e-9 + width), undershoot, 0.0))
+    flat = 0 * time
+    return {"time": time, "v(xdut.gp)": np.where(pmos, 0.0, 3.3), "v(xdut.gn)": np.where(nmos, 3.3, 0.0),
+            "v(sw)": sw, "v(pvin)": 3.3 + flat, "v(pgnd)": flat}
+
+
+def test_stress_separates_the_excursion_from_vin():
+    found = converter.stress(switching_waves(undershoot=-1.0), 0, 1e-6)
+    assert found["vds_max_v"] == pytest.approx(4.3)
+    assert found["vds_over_vin_v"] == pytest.approx(1.0)
+    assert found["vgs_over_vin_v"] == 0.0
+    assert found["vgd_max_v"] == pytest.approx(4.3)
+    assert found["sw_min_v"] == pytest.approx(-1.0)
+    assert found["vin_max_v"] == pytest.approx(3.3)
+
+
+def test_edge_figures_take_the_undershoot_and_the_point_shares():
+    found = converter.edge_figures(switching_waves(width=1.2e-9), 250e-9, 750e-9, 3.3)
+    assert found["sw_low_ns"] == pytest.approx(1.2, abs=0.06)
+    # even time steps: 60 ns of 250 PMOS, 137 NMOS, 3 after the turn-off, the rest off
+    assert found["points_pmos_pct"] == pytest.approx(24, abs=0.5)
+    assert found["points_nmos_pct"] == pytest.approx(54.8, abs=0.5)
+    assert found["points_falling_pct"] == pytest.approx(1.2, abs=0.2)
+    assert found["points_per_us"] == pytest.approx(20000, rel=1e-3)

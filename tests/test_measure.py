@@ -189,3 +189,69 @@ def test_raw_file_gives_its_vectors():
 def test_broken_raw_files_fail(name, message):
     with pytest.raises(measure.WaveError, match=message):
         measure.read_raw(CASES / name)
+
+
+# undershoot after an edge, points by state, ring peak
+
+def dips(widths, starts, step=0.01e-9, stop=300e-9):
+    """-1 V dips of the given widths, each 2 ns after its start, on a 0 V line."""
+    time = np.arange(0, stop, step)
+    value = 0 * time
+    for start, width in zip(starts, widths):
+        value[(time >= start + 2e-9) & (time < start + 2e-9 + width)] = -1.0
+    return time, value
+
+
+@pytest.mark.parametrize("widths", [(1e-9, 3e-9), (3e-9, 1e-9)])
+def test_time_below_takes_the_longest_dip_in_both_orders(widths):
+    time, value = dips(widths, [50e-9, 150e-9])
+    below = measure.time_below(time, value, -0.5, np.array([50e-9, 150e-9]), 10e-9)
+    assert below == pytest.approx(3e-9, abs=0.05e-9)
+
+
+def test_time_below_ignores_a_dip_outside_the_span():
+    time, value = dips([1e-9, 3e-9], [50e-9, 150e-9])
+    assert measure.time_below(time, value, -0.5, np.array([50e-9]), 10e-9) == pytest.approx(1e-9, abs=0.05e-9)
+    assert measure.time_below(time, value, -0.5, np.array([100e-9]), 10e-9) == 0.0
+
+
+def test_time_below_without_edges_or_return_fails():
+    time, value = dips([1e-9], [50e-9])
+    with pytest.raises(measure.WaveError, match="no edge"):
+        measure.time_below(time, value, -0.5, np.array([]), 10e-9)
+    value[time > 52e-9] = -1.0
+    with pytest.raises(measure.WaveError, match="stays below"):
+        measure.time_below(time, value, -0.5, np.array([50e-9]), 10e-9)
+
+
+def test_point_shares_count_points_not_time():
+    # 10 points in the first 100 ns, 30 points in the next 100 ns
+    time = np.concatenate((np.linspace(0, 99e-9, 10), np.linspace(100e-9, 199e-9, 30)))
+    first = time < 100e-9
+    rate, shares = measure.point_shares(time, {"pmos": first, "off": ~first}, 0, 199e-9)
+    assert rate == pytest.approx(40 / 199e-9)
+    assert shares == {"pmos": pytest.approx(0.25), "off": pytest.approx(0.75)}
+
+
+def test_point_shares_need_one_state_a_point():
+    time = np.linspace(0, 1e-6, 100)
+    flags = time < 0.5e-6
+    with pytest.raises(measure.WaveError, match="more than one"):
+        measure.point_shares(time, {"a": flags, "b": flags | (time > 0.4e-6)}, 0, 1e-6)
+    with pytest.raises(measure.WaveError, match="no points"):
+        measure.point_shares(time, {"a": flags}, 2e-6, 3e-6)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_ring_peak_starts_after_the_delay(sign):
+    time = np.arange(0, 250e-9, 0.05e-9)
+    # a decay from 1.5 V at 20 ns with 10 ns, read from 30 ns later
+    ring = np.where(time > 20e-9, sign * 1.5 * np.exp(-(time - 20e-9) / 10e-9), 0)
+    peak = measure.ring_peak(time, ring, np.array([20e-9]), np.array([5e-9, 240e-9]), 30e-9)
+    assert peak == pytest.approx(1.5 * np.exp(-3), rel=1e-3)
+
+
+def test_ring_peak_without_a_window_fails():
+    time = np.arange(0, 100e-9, 0.1e-9)
+    with pytest.raises(measure.WaveError, match="no off edge"):
+        measure.ring_peak(time, 0 * time, np.array([20e-9]), np.array([40e-9]), 30e-9)
