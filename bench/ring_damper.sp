@@ -153,9 +153,11 @@ meas tran t_gn when v(gn)=0.5 fall=1 td=$&t_gp
 meas tran t_on when v(xdamp.gn_d)=$&vmid rise=1 td=$&t_gp
 let on_gap_ns = 1e9 * (t_on - t_gn)
 
-* stress across the series PMOS
+* stress on the series PMOS
 let vds_mp = abs(v(xdamp.mid) - v(xdamp.x))
+let vgd_mp = abs(v(xdamp.gp_d) - v(xdamp.mid))
 meas tran vds_mp_max max vds_mp from=$&t_clk to=$&t_next
+meas tran vgd_mp_max max vgd_mp from=$&t_clk to=$&t_next
 meas tran vsw_min min v(sw) from=$&t_clk to=$&t_next
 
 echo "on_conduct_ua = $&on_conduct_ua"
@@ -172,6 +174,7 @@ echo "loss_pj = $&loss_pj"
 echo "loss_mw = $&loss_mw"
 echo "on_gap_ns = $&on_gap_ns"
 echo "vds_mp_max_v = $&vds_mp_max"
+echo "vgd_mp_max_v = $&vgd_mp_max"
 echo "vsw_min_v = $&vsw_min"
 
 * resistance of the damper held on, sw 1 V below and above out
