@@ -26,6 +26,9 @@ xdead avin agnd pwm hold gp gn dp dn deadtime
 xdrv pvin pgnd dp dn gp gn driver
 xpow pvin pgnd gp gn sw power_stage
 
+* DCM ring damper, returned to the output through the sense pin
+xdamp avin agnd pgnd hold clk pwm sw fb ring_damper
+
 * wiring between blocks
 xw1 ramp agnd cparasitic c=30f
 xw2 clk agnd cparasitic c=30f

@@ -118,8 +118,10 @@ SETTLE_WINDOW = 2e-6
 SETTLE_VOUT = 2e-3
 SETTLE_VC = 10e-3
 
-WAVES = ["v(vout)", "v(sw)", "v(pvin)", "v(avin)", "v(pgnd)", "i(vipv)", "i(via)", "i(vil)", "i(vld)",
-         "v(xdut.vc)", "v(xdut.gp)", "v(xdut.gn)", "v(xdut.ramp)"]
+# The damper's current is its rppd's body current, from mid to sw
+DAMPER_CURRENT = "@n.xdut.xdamp.xrd.nr1[ibody]"
+WAVES = ["v(vout)", "v(sw)", "v(fb)", "v(pvin)", "v(avin)", "v(pgnd)", "i(vipv)", "i(via)", "i(vil)", "i(vld)",
+         "v(xdut.vc)", "v(xdut.gp)", "v(xdut.gn)", "v(xdut.ramp)", "v(xdut.xdamp.mid)", "v(xdut.xdamp.x)", DAMPER_CURRENT]
 
 
 class BenchError(RuntimeError):
@@ -444,14 +446,15 @@ def settle_check(time, waves, stop):
 
 
 def stress(waves, start, end):
-    """Largest voltages on the power switches and their final drivers between start and end, and the part of
-    each above VIN at that instant (the excursion of sw or a gate outside the rails)."""
+    """Largest voltages on the power switches, the damper's series PMOS and the final drivers between start and
+    end, and the part of each above VIN at that instant (the excursion of sw or a gate outside the rails)."""
     time = waves["time"]
     window = (time >= start) & (time <= end)
-    pvin, sw, gp, gn, pgnd = (waves[f"v({node})"][window] for node in ("pvin", "sw", "xdut.gp", "xdut.gn", "pgnd"))
+    pvin, sw, gp, gn, pgnd, mid, top = (waves[f"v({node})"][window] for node in
+                                        ("pvin", "sw", "xdut.gp", "xdut.gn", "pgnd", "xdut.xdamp.mid", "xdut.xdamp.x"))
     vin = pvin - pgnd
     across = {
-        "vds": {"pmos": pvin - sw, "nmos": sw - pgnd},
+        "vds": {"pmos": pvin - sw, "nmos": sw - pgnd, "damper": np.abs(top - mid)},
         "vgs": {"pmos": pvin - gp, "nmos": gn - pgnd},
         "vgd": {"pmos": np.abs(gp - sw), "nmos": np.abs(gn - sw)},
         "driver": {"gp_high": pvin - gp, "gp_low": gp - pgnd, "gn_high": pvin - gn, "gn_low": gn - pgnd},
@@ -494,13 +497,16 @@ def edge_figures(waves, start, end, vdd):
     return found
 
 
-def ring_figures(waves, start, end, vdd):
-    """Peak of sw about Vout from RING_DELAY after each NMOS turn-off to the next PMOS turn-on."""
+def ring_figures(waves, start, end, vdd, fsw):
+    """Peak of sw about Vout from RING_DELAY after each NMOS turn-off to the next PMOS turn-on, and the damper's
+    loss in its switch and resistor (its gate drive is part of the controller's supply current)."""
     time = waves["time"]
     offs = measure.crossings(time, waves["v(xdut.gn)"], vdd / 2, "fall")
     ons = measure.crossings(time, waves["v(xdut.gp)"], vdd / 2, "fall")
     offs = offs[(offs >= start) & (offs <= end)]
-    return {"ring_peak_v": measure.ring_peak(time, waves["v(sw)"] - waves["v(vout)"], offs, ons, RING_DELAY)}
+    loss = measure.average(time, -(waves["v(sw)"] - waves["v(fb)"]) * waves[DAMPER_CURRENT.lower()], start, end)
+    return {"ring_peak_v": measure.ring_peak(time, waves["v(sw)"] - waves["v(vout)"], offs, ons, RING_DELAY),
+            "damper_loss_mw": loss * 1e3, "damper_loss_pj": loss / fsw * 1e12}
 
 
 def figures(name, waves, vdd):
@@ -542,7 +548,7 @@ def figures(name, waves, vdd):
         else:
             window = (time >= start) & (time <= end)
             found["reverse_ma"] = measure.reverse_peak(waves["i(vil)"][window]) * 1e3
-            found |= ring_figures(waves, start, end, vdd)
+            found |= ring_figures(waves, start, end, vdd, found["fsw_mhz"] * 1e6)
         found |= stress(waves, start, end) | edge_figures(waves, start, end, vdd)
     elif name in ("load_step", "release"):
         step = bench["step"]

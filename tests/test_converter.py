@@ -234,7 +234,8 @@ def step_waves(stop, step, before, after, kick, tau=0.4e-6):
     flat = 0 * time
     waves = {"time": time, "v(xdut.gp)": gate, "v(xdut.vc)": 0.8 + flat, "v(vout)": vout,
              "i(vil)": np.where(late, 0.04, 0.125) + flat}
-    for node, level in (("pvin", 3.3), ("sw", 1.2), ("pgnd", 0.0), ("xdut.gn", 0.0)):
+    for node, level in (("pvin", 3.3), ("sw", 1.2), ("pgnd", 0.0), ("xdut.gn", 0.0), ("xdut.xdamp.mid", 1.2),
+                        ("xdut.xdamp.x", 3.3)):
         waves[f"v({node})"] = level + flat
     return waves
 
@@ -312,11 +313,12 @@ def switching_waves(undershoot=-1.0, width=2e-9, period=250e-9, cycles=4, step=0
     sw = np.where(pmos, 3.3, np.where((phase >= 60e-9) & (phase < 60e-9 + width), undershoot, 0.0))
     flat = 0 * time
     return {"time": time, "v(xdut.gp)": np.where(pmos, 0.0, 3.3), "v(xdut.gn)": np.where(nmos, 3.3, 0.0),
-            "v(sw)": sw, "v(pvin)": 3.3 + flat, "v(pgnd)": flat}
+            "v(sw)": sw, "v(pvin)": 3.3 + flat, "v(pgnd)": flat, "v(xdut.xdamp.mid)": sw, "v(xdut.xdamp.x)": 3.3 + flat}
 
 
 def test_stress_separates_the_excursion_from_vin():
     found = converter.stress(switching_waves(undershoot=-1.0), 0, 1e-6)
+    # the damper's PMOS sees the same 4.3 V, between mid following sw and its top at avin
     assert found["vds_max_v"] == pytest.approx(4.3)
     assert found["vds_over_vin_v"] == pytest.approx(1.0)
     assert found["vgs_over_vin_v"] == 0.0
