@@ -8,10 +8,10 @@ xb2 ib ib pb pb sg13_hv_pmos w=32u l=4u ng=4
 
 * Injected current, close to Vsg/R: the follower copies the stack's second Vsg
 * onto xri. The reference itself moves from 6.8 to 11.1 uA over the corners,
-* while Vsg/R moves by 7%, so the trip current 1280 x Iinj follows the
-* latter. About 13.9 uA at tt.
+* while Vsg/R moves by 7%, so the trip current 1600 x Iinj follows the
+* latter. About 10.6 uA at tt.
 xf s1 ib ri ri sg13_hv_pmos w=32u l=4u ng=4
-xri avin ri agnd rppd w=1u l=250u b=0
+xri avin ri agnd rppd w=1u l=325u b=0
 
 * NMOS bias, 5 uA
 xbp nb pb avin avin sg13_hv_pmos w=16u l=4u ng=2
@@ -19,8 +19,8 @@ xbn nb nb agnd agnd sg13_hv_nmos w=4u l=4u ng=1
 
 * replicas: single 5 um fingers of the power NMOS with their gates at pvin,
 * so that the pair balances at sw = -Iinj x Ron(replica)
-xra s1 pvin sw pgnd sg13_hv_nmos w=5u l=0.45u ng=1
-xrb s2 pvin pgnd pgnd sg13_hv_nmos w=5u l=0.45u ng=1
+xra s1 pvin sw pgnd sg13_hv_nmos w=5u l=0.6u ng=1
+xrb s2 pvin pgnd pgnd sg13_hv_nmos w=5u l=0.6u ng=1
 
 * pair gate bias: a quarter of a pair device at 5 uA under a diode and a
 * follower of equal density, so each pair device runs near 20 uA at tt. The
