@@ -19,7 +19,7 @@ vps pvin pvins 0
 rpg pgnd 0 5m
 rag agnd 0 1m
 
-xdead avind agnd pwm hold gp gn dp dn deadtime
+xdead avind agnd pwm hold gp gn sw dp dn deadtime
 xdrv pvind pgnd dp dn gp gn driver
 xpow pvins pgnd gp gn sw power_stage
 
@@ -51,14 +51,18 @@ vil sw swl 0
 il swl 0 pulse(25m 220m 23n 90n 159n 1n 250n)
 
 * Guesses for the start with pwm low, PMOS off and NMOS on. A start from a
-* gmin-stepped operating point has failed on its first time step, and with
-* these guesses the typical corner converges without gmin stepping.
+* gmin-stepped operating point without them has failed on its first time step.
 .nodeset v(gp)={vdd} v(gn)={vdd} v(dp)=0 v(dn)={vdd} v(sw)=0 v(pwm)=0 v(hold)=0 v(zc)=0
-+ v(xdead.gnlo)=0 v(xdead.gphin)=0 v(xdead.dpn)={vdd}
++ v(xdead.gnlo)=0 v(xdead.gphin)=0 v(xdead.dpn)={vdd} v(xdead.x2)=0
 + v(xdrv.a1)={vdd} v(xdrv.a2)=0 v(xdrv.b1)=0 v(xdrv.b2)={vdd} v(xdrv.b3)=0
 + v(xbias.vp)={vdd - 1.15} v(xbias.vn)=0.91 v(xbias.st)=0 v(xzcd.vg)=0.73 v(xzcd.v1)=0.81
 + v(xzcd.p1)=1.83 v(xzcd.p2)=1.84 v(xzcd.x)=0.92 v(xzcd.n1)=1.2 v(xzcd.a1)=0.94 v(xzcd.a2)=0.29
-+ v(xzcl.q)=0 v(xzcl.qb)={vdd} v(xzcl.zx)={vdd}
++ v(xzcl.zx)={vdd}
+
+* The zc_latch starts cleared. From guesses alone the operating point has
+* settled with hold high and sw on the body diode, and the forced inductor
+* current then kept the zcd tripped for the whole run (slow_cold).
+.ic v(xzcl.q)=0 v(xzcl.qb)={vdd}
 
 .tran 0.01n 770n 0 0.05n
 
@@ -99,6 +103,17 @@ meas tran t_gn when v(gn)=$&vmid rise=1 td=600n
 let t_gn20 = t_gn + 20n
 meas tran zc_high integ v(zc) from=$&t_gn to=$&t_gn20
 let zcd_recovery_ns = 1e9 * zc_high / vin
+
+* Time below -0.5 V on the measured falling edge. The indicator is
+* integrated 1 V up so that an edge that never goes that low does not read
+* as an empty window, and the rounding left over from that (1e-14 ns) is
+* cleared.
+let swlow = 1 + (v(sw) lt -0.5)
+meas tran swlow_int integ swlow from=600n to=700n
+let sw_low_ns = (swlow_int - 100n) * 1e9
+if sw_low_ns < 1e-3
+  let sw_low_ns = 0
+end
 
 * on-resistance where the inductor current is near 100 mA
 meas tran vpv_p find v(pvin) at=558n
@@ -145,8 +160,15 @@ meas tran vgdn_peak max vgdn from=270n to=770n
 meas tran vsw_low min v(sw) from=270n to=770n
 meas tran gn_low min v(gn) from=270n to=770n
 
+* sw excursions above pvin and below ground
+let swover = v(sw) - v(pvin)
+meas tran swover_peak max swover from=270n to=770n
+let sw_over_vin_v = max(0, swover_peak)
+let sw_under_gnd_v = max(0, -vsw_low)
+
 echo "dead_rise_ns = $&dead_rise_ns"
 echo "dead_fall_ns = $&dead_fall_ns"
+echo "sw_low_ns = $&sw_low_ns"
 echo "edge_gp_ns = $&edge_gp_ns"
 echo "edge_gn_ns = $&edge_gn_ns"
 echo "gn_bump_v = $&gn_bump"
@@ -167,4 +189,7 @@ echo "vgd_pmos_max_v = $&vgdp_peak"
 echo "vgd_nmos_max_v = $&vgdn_peak"
 echo "vsw_min_v = $&vsw_low"
 echo "gn_min_v = $&gn_low"
+echo "sw_over_vin_v = $&sw_over_vin_v"
+* print, because echo joins "gnd = " into "gnd="
+print sw_under_gnd_v
 .endc

@@ -7,7 +7,7 @@ vpv pvin 0 {vdd}
 
 xzcd avinz 0 pvin 0 sw ibz zc zcd
 xzcl avin 0 zc gp gn por_n hold zc_latch
-xdead avin 0 pwm hold gp gn dp dn deadtime
+xdead avin 0 pwm hold gp gn sw dp dn deadtime
 xdrv pvin 0 dp dn gp gn driver
 xpow pvin 0 gp gn sw power_stage
 

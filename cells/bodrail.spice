@@ -22,7 +22,7 @@ xpg2n pgood pgb agnd agnd sg13_hv_nmos w=4u l=0.45u ng=1
 xpg2p pgood pgb avin avin sg13_hv_pmos w=8u l=0.4u ng=1
 
 * power path
-xdead avin agnd pwm hold gp gn dp dn deadtime
+xdead avin agnd pwm hold gp gn sw dp dn deadtime
 xdrv pvin pgnd dp dn gp gn driver
 xpow pvin pgnd gp gn sw power_stage
 

@@ -1,5 +1,5 @@
-* Non-overlap logic that senses both power gates
-.subckt deadtime avin agnd pwm hold gp gn dp dn
+* Non-overlap logic that senses both power gates and sw
+.subckt deadtime avin agnd pwm hold gp gn sw dp dn
 
 * gn sensed low, threshold near 0.8 V
 * The weak long PMOS also makes the rise of gnlo slow, which gives the
@@ -8,10 +8,10 @@ xsn1 gnlo gn agnd agnd sg13_hv_nmos w=6u l=0.45u ng=1
 xsp1 gnlo gn avin avin sg13_hv_pmos w=1u l=1.4u ng=1
 
 * gp sensed high, threshold 0.9 to 1.1 V under avin, where the PMOS has let go of 0.2 A
-* The weak long NMOS sets the NMOS turn-on delay. The zcd needs sw held below
-* ground for this long to recover within the zc_latch blank. With 1.26 ns of
-* dead time at fast_cold and 60 mA (zcd bench) it stayed tripped for 18 ns
-* and turned the NMOS off early.
+* The weak long NMOS makes gphin slow. It turns the NMOS on only where sw
+* does not fall after the PMOS turn-off, with the inductor current near zero
+* or reversed. The zcd no longer needs that delay to recover within the
+* zc_latch blank, because xh1 in zcd.spice holds it untripped while sw is high.
 xsn2 gphin gp agnd agnd sg13_hv_nmos w=0.5u l=1.4u ng=1
 xsp2 gphin gp avin avin sg13_hv_pmos w=8u l=0.4u ng=1
 
@@ -23,13 +23,21 @@ xpa2 dpn gnlo avin avin sg13_hv_pmos w=4u l=0.4u ng=1
 xni1 dp dpn agnd agnd sg13_hv_nmos w=6u l=0.45u ng=1
 xpi1 dp dpn avin avin sg13_hv_pmos w=12u l=0.4u ng=2
 
-* dn = not pwm, not hold, gp high; wide PMOS stack for three in series
-xpo1 y1 pwm avin avin sg13_hv_pmos w=10u l=0.4u ng=1
-xpo2 y2 hold y1 avin sg13_hv_pmos w=10u l=0.4u ng=1
-xpo3 dn gphin y2 avin sg13_hv_pmos w=10u l=0.4u ng=1
-xno1 dn pwm agnd agnd sg13_hv_nmos w=2u l=0.45u ng=1
-xno2 dn hold agnd agnd sg13_hv_nmos w=2u l=0.45u ng=1
-xno3 dn gphin agnd agnd sg13_hv_nmos w=2u l=0.45u ng=1
+* dn = not pwm, not hold, and gp sensed high or sw sensed low
+* The pull-up is on whenever pwm is low, and the series pair xns and xno3
+* holds dn low against it until either sw or gphin falls. sw only falls
+* once the PMOS carries less than the inductor current, so the NMOS can
+* turn on from that edge without waiting for gp. xns takes sw at its gate,
+* from -1 V to VIN plus a diode drop, which an NMOS from agnd bears better
+* than a PMOS from avin would.
+xpo1 y1 pwm avin avin sg13_hv_pmos w=8u l=0.5u ng=1
+xpo2 dn hold y1 avin sg13_hv_pmos w=8u l=0.5u ng=1
+xno1 dn pwm agnd agnd sg13_hv_nmos w=4u l=0.6u ng=1
+xno2 dn hold agnd agnd sg13_hv_nmos w=2u l=0.6u ng=1
+
+* pair twice as wide as the pull-up, so dn stays under 0.2 V while they fight
+xns dn sw x2 agnd sg13_hv_nmos w=16u l=0.6u ng=2
+xno3 x2 gphin agnd agnd sg13_hv_nmos w=16u l=0.6u ng=2
 
 xcw1 gnlo agnd cparasitic c=5f
 xcw2 gphin agnd cparasitic c=5f
