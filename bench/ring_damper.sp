@@ -8,8 +8,7 @@ vpv pvin 0 {vdd}
 * power path with the damper
 xzcd avin 0 pvin 0 sw ibz zc zcd
 xzcl avin 0 zc gp gn por_n hold zc_latch
-* deadtime port list
-xdead avin 0 pwm hold gp gn dp dn deadtime
+xdead avin 0 pwm hold gp gn sw dp dn deadtime
 xdrv pvin 0 dp dn gp gn driver
 xpow pvin 0 gp gn sw power_stage
 xdamp avind 0 0 hold clk pwm swd outd ring_damper
@@ -21,8 +20,7 @@ vdo vout outd 0
 * the same power path, its damper held off through hold
 xzcd2 avin 0 pvin 0 sw2 ibz2 zc2 zcd
 xzcl2 avin 0 zc2 gp2 gn2 por_n hold2 zc_latch
-* deadtime port list
-xdead2 avin 0 pwm hold2 gp2 gn2 dp2 dn2 deadtime
+xdead2 avin 0 pwm hold2 gp2 gn2 sw2 dp2 dn2 deadtime
 xdrv2 pvin 0 dp2 dn2 gp2 gn2 driver
 xpow2 pvin 0 gp2 gn2 sw2 power_stage
 xdamp2 avin 0 0 0 clk pwm sw2 vout ring_damper

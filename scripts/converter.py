@@ -23,8 +23,8 @@ BAND = 0.01
 INDUCTOR = 1e-6
 DCR = 0.05
 COUT = 2.2e-6
-RON_PMOS = 0.32
-RON_NMOS = 0.22
+RON_PMOS = 0.33
+RON_NMOS = 0.24
 VOUT = 1.2
 # pwm_comp, pwm_latch, deadtime and driver together stretch each on-time by about this much (first tt run)
 DELAY = 17e-9
