@@ -121,7 +121,7 @@ SETTLE_VC = 10e-3
 # The damper's current is its rppd's body current, from mid to sw
 DAMPER_CURRENT = "@n.xdut.xdamp.xrd.nr1[ibody]"
 WAVES = ["v(vout)", "v(sw)", "v(fb)", "v(pvin)", "v(avin)", "v(pgnd)", "i(vipv)", "i(via)", "i(vil)", "i(vld)",
-         "v(xdut.vc)", "v(xdut.gp)", "v(xdut.gn)", "v(xdut.ramp)", "v(xdut.xdamp.mid)", "v(xdut.xdamp.x)", DAMPER_CURRENT]
+         "v(xdut.vc)", "v(xdut.gp)", "v(xdut.gn)", "v(xdut.ramp)", "v(xdut.clk)", "v(xdut.xdamp.mid)", "v(xdut.xdamp.x)", DAMPER_CURRENT]
 
 
 class BenchError(RuntimeError):
@@ -498,14 +498,14 @@ def edge_figures(waves, start, end, vdd):
 
 
 def ring_figures(waves, start, end, vdd, fsw):
-    """Peak of sw about Vout from RING_DELAY after each NMOS turn-off to the next PMOS turn-on, and the damper's
+    """Peak of sw about Vout from RING_DELAY after each NMOS turn-off to the next clock, and the damper's
     loss in its switch and resistor (its gate drive is part of the controller's supply current)."""
     time = waves["time"]
     offs = measure.crossings(time, waves["v(xdut.gn)"], vdd / 2, "fall")
-    ons = measure.crossings(time, waves["v(xdut.gp)"], vdd / 2, "fall")
+    clocks = measure.crossings(time, waves["v(xdut.clk)"], vdd / 2, "rise")
     offs = offs[(offs >= start) & (offs <= end)]
     loss = measure.average(time, -(waves["v(sw)"] - waves["v(fb)"]) * waves[DAMPER_CURRENT.lower()], start, end)
-    return {"ring_peak_v": measure.ring_peak(time, waves["v(sw)"] - waves["v(vout)"], offs, ons, RING_DELAY),
+    return {"ring_peak_v": measure.ring_peak(time, waves["v(sw)"] - waves["v(vout)"], offs, clocks, RING_DELAY),
             "damper_loss_mw": loss * 1e3, "damper_loss_pj": loss / fsw * 1e12}
 
 
