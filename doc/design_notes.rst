@@ -187,3 +187,95 @@ pgood never rose with vref at 0 V
 Noise of the rppd resistors
    The kit's rppd is an r3_cmc device, and ngspice's .noise lists each one's body and end contributions. In the compensator's own noise at vc from 10 Hz to 2 MHz, the rppd resistors give 1.0 to 1.3% of the power over the corners (model bench, adopted network); ota_fc's input pair and folding sinks give most of the rest. The model carries the compensator's noise, referred to fb, through the closed loop to Vout. This is an estimate only, because ngspice has no periodic noise analysis and the switching stages add nothing to it.
 
+
+Fourth cut: the switching stage and the DCM idle
+------------------------------------------------
+
+The power switches and their drivers moved to the rated lengths, the NMOS now turns on from a sense of sw, and ring_damper joins sw to the output in the DCM idle. The runs below are `signoff sim` runs of 2026-12-24, block benches on schematics and converter benches with the core extracted.
+
+sw sense at the bottom of the dn stack
+   The first prompt turn-on put the sw sense device under the gphin device in dn's pull-down stack. dn then had to discharge the stack node as well, and gphin was pushed to 3.8 V through the gate capacitance of its device. With the sense device on top, its drain at dn, sw spent 0.90 ns below -0.5 V at tt against 1.00 ns (deadtime bench, schematic).
+
+deadtime bench locked up at slow_cold
+   The bench forces a triangle of inductor current into sw. At slow_cold its operating point came out with hold high, gn low and sw on the NMOS body diode at -0.66 V, and the forced current kept it there. The first PMOS turn-on from -0.7 V pumped the zcd's gate bias to 1.3 V, the zcd stayed tripped through every blank, and the bench read 67.6 ns below -0.5 V. A nodeset on the new stack node fixed it once and failed again after a 4% change of the zcd's injection resistor, so the bench now starts with zc_latch cleared through .ic on its two latch nodes. In the converter the inductor current would decay through the diode instead.
+
+echo rewrote gnd
+   ngspice's echo printed `sw_under_gnd_v = ` as `sw_under_gnd_v=`, the same handling of the word gnd that renamed a net in deadtime earlier, so the bench prints that figure with print.
+
+An NMOS damper switch conducted below ground
+   With the damping resistor on the sw side and an NMOS switch behind it, the switch's far terminal follows sw to -0.8 V while the damper is off, and an NMOS with its gate and body at ground then conducts about 2 mA per 100 um (device run at tt). Only a PMOS touches the resistor's far end (mid), with an NMOS behind it towards the output.
+
+Damper PMOS with its well at avin
+   At the 1.2 V Vsg that the output gives it, a 100 um PMOS with its well at avin measured 20 kOhm at tt and 3 MOhm at slow_cold, against 160 to 250 Ohm with its well at its source. The well is tied to the node between the two switches (x).
+
+x floating while the damper is off
+   x was kicked to 4.2 V when sw slewed, and the NMOS's drain-source capacitance carried it into the output: 80 uA while a power switch was on (ring_damper bench, tt). A small PMOS holding x at avin gave 51 uA. A 1.35 pF cap_cmim from x to avin, a wide pull-up on the PMOS gate and smaller switches gave 1.4 uA. A wider hold PMOS made it worse, because its gate is the NMOS gate and picks up x through it.
+
+400 um damper PMOS
+   The whole switch reached 197 Ohm at slow_hot, so the damper was far above the ring's 360 Ohm. At 600 um the switch is 133 Ohm there and the gate drive energy barely changed.
+
+Ring peak read into the PMOS turn-on
+   light_load first read a ring peak of 1.99 V at tt with the damper in, because its window ran to the PMOS gate at mid supply. sw, left floating once the clock has opened the damper, is pulled down by the falling PMOS gate through its gate-drain capacitance before the PMOS conducts. The window now ends at the clock's rise, as on the ring_damper bench, and the same run reads about 0.02 V.
+
+Time points before and after each change
+   Each state was run once with `signoff sim` at tt, convert (100 mA) and light_load (10 mA), extracted core, on 2026-12-24, on a machine that ran six or seven such runs at once. The time points are the accepted points of the measured transient over its last whole cycles, sorted by the state of the power gates at mid supply: PMOS on, NMOS on, both off within 10 ns of the PMOS turn-off (falling), and both off otherwise (off, which at 10 mA is the DCM idle). The first row was read from the waveforms of runs made before the converter script printed these figures. CPU is that of the whole bench (trim search, operating point, first runs and the transient), and at 10 mA two first runs were made in every state.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - State
+        - Load
+        - Points per us
+        - PMOS on / NMOS on / falling / off (%)
+        - sw below -0.5 V (ns)
+        - CPU (s)
+      * - Third cut
+        - 100 mA
+        - 4,964
+        - 34.5 / 30.9 / 13.8 / 20.9
+        - 1.36
+        - 485
+      * - Rated lengths
+        - 100 mA
+        - 5,194
+        - 34.9 / 32.6 / 14.2 / 18.3
+        - 1.45
+        - 476
+      * - Prompt NMOS turn-on
+        - 100 mA
+        - 5,157
+        - 35.3 / 32.5 / 12.9 / 19.2
+        - 0.90
+        - 475
+      * - ring_damper
+        - 100 mA
+        - 5,194
+        - 35.3 / 32.4 / 12.8 / 19.5
+        - 0.90
+        - 553
+      * - Third cut
+        - 10 mA
+        - 10,390
+        - 13.8 / 8.4 / 6.6 / 71.1
+        - 0.94
+        - 1,227
+      * - Rated lengths
+        - 10 mA
+        - 10,250
+        - 13.9 / 9.8 / 7.8 / 68.5
+        - 0.93
+        - 1,176
+      * - Prompt NMOS turn-on
+        - 10 mA
+        - 10,240
+        - 14.9 / 9.8 / 7.1 / 68.2
+        - 0.68
+        - 1,171
+      * - ring_damper
+        - 10 mA
+        - 6,165
+        - 21.5 / 16.5 / 11.6 / 50.4
+        - 0.66
+        - 723
+
+   The convert run of the last state includes the model (about 60 s), which the bench now runs first. At 100 mA neither change moved the count much: the prompt turn-on shortened the undershoot by 0.55 ns but the points of the falling edge went from 14.2 to 12.9% only, because most of them sit in the fast fall of sw and the NMOS turn-on itself rather than in the plateau below ground. ring_damper took 40% of the points out of the 10 mA run. After it, the idle from about 130 to 240 ns of the period costs 5 points per 10 ns (the 2 ns largest step), and the points of a 10 mA cycle (about 1,575) gather at the clock and the PMOS turn-on (310 in the 20 ns around them), the PMOS turn-off (430 from 20 to 40 ns), and the zcd's NMOS turn-off with the damper's turn-on (450 from 70 to 100 ns).

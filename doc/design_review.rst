@@ -198,3 +198,68 @@ The loop model and the datasheet's application circuit brought two more findings
      - The host raises vref to 0.2 V with VIN, waits for pgood and ramps vref from there. por releases at 0.15 V and above at every corner.
      - make por_vref (README). The power-up with this order has no figure yet; a run at tt did not finish within 60 minutes (signoff/pending, powerup_order).
 
+
+Review of the third cut and of the revised plan
+-----------------------------------------------
+
+The third cut was read as landed and run once from a clean clone (SIGNOFF PASS, 429 CPU minutes, 56 minutes on 8 cores). Findings 25 to 29 come from that run's waveforms and the kit's process specification ("SG13G2 Process Specification", sections 2.4 and 2.5). The plan was then revised with ring_damper, the soft start, the lockout, pgood from fb, the rated lengths, the prompt NMOS turn-on, the loop modes and the CPU budget, and one reviewer who had only the specification and the revised plan hunted faults in it by hand arithmetic (findings 20 to 24). "CI" below is the clean-clone run of .ci/run that the README records.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 20
+     - Soft start into an empty output: the 12 ns reset blank makes a pulse every cycle, so with Vout near 0 the inductor reaches about 240 mA whatever the soft start asks.
+     - high
+     - The clock's set is skipped while vc lies below the ramp valley, and vc is held just under the valley while por is low.
+     - Not built yet (signoff/pending, pulse_skip and softstart).
+   * - 21
+     - After a release from 125 to 40 mA the DCM loop alone overshoots by tens of millivolts and settles in tens of microseconds.
+     - high
+     - Release target under 1.224 V and back within 1% by 20 us, a release counterpart of droop if the model shows the linear loop cannot, settle checks on cycle averages.
+     - Not built yet (signoff/pending, release_run and step_response).
+   * - 22
+     - A soft-start time set by a beta-multiplier current goes as C R² times the mobility and spreads 3.5:1.
+     - medium
+     - The soft-start capacitor is charged by vref across an rppd, so its time goes as RC.
+     - Not built yet (signoff/pending, softstart).
+   * - 23
+     - sw rides the reverse-conducting NMOS for the whole falling dead time, because the NMOS turn-on waits for the sensed PMOS gate and four driver stages.
+     - medium
+     - deadtime turns the NMOS on from a sense of sw, armed by pwm low, beside the gate sense; the low-side driver stages are skewed towards the NMOS turn-on.
+     - sw_undershoot_fast and sw_undershoot_slow (deadtime bench, every corner, CI); sw_low_ns and the stress figures of convert and light_load at every corner (CI).
+   * - 24
+     - ring_damper loss if the NMOS let go 30 ns after the zcd trip: up to 0.9 mW at 10 mA.
+     - medium
+     - Checked against the built zcd, whose trip-to-off time is 8.7 to 10.4 ns with the new driver, so the damper takes far less.
+     - damper_loss (ring_damper bench, every corner, CI); damper_loss_mw printed by light_load at every corner (CI).
+   * - 25
+     - CI took 429 CPU minutes against 150, 363 of them in the converter benches.
+     - high
+     - ring_damper and the prompt turn-on cut the time points, and the convert bench now runs the model, so model_check and its converter runs are gone. The loop chosen for settling and the shorter runs are not built yet.
+     - CI's CPU minutes in the README; time points per microsecond in the design notes. Still open (signoff/pending, converter_cpu and ci_cpu).
+   * - 26
+     - At 10 mA sw rings between about -0.7 and 2.6 V at about 55 MHz through the whole DCM idle.
+     - medium
+     - ring_damper joins sw to the output through an rppd and a PMOS-NMOS switch while zc_latch holds both switches off, and lets go on the clock.
+     - ring_peak, damper_off_while_switching, damper_lead and damper_loss (ring_damper bench, every corner, CI); ring_peak_v of light_load at every corner (CI).
+   * - 27
+     - The power switches and drivers sat at 0.4 and 0.45 um, below the lengths for which the kit states its 3.3 V gate rating.
+     - medium
+     - Power PMOS 18 mm at 0.5 um and NMOS 8 mm at 0.6 um, drivers at the same lengths and resized for the larger gates.
+     - efficiency and the stress figures of convert at every corner, gate_edge_pmos and gate_edge_nmos (CI).
+   * - 28
+     - At 100 mA the NMOS turns off before the clock, while the model takes 100 mA as CCM.
+     - medium
+     - The model takes the mode that the transistor run shows and prints it.
+     - Not built yet (signoff/pending, model_mode).
+   * - 29
+     - por never releases at ss_bcs_hot with VIN at 3.0 V, and with vref static the power-up drives amperes into the inductor.
+     - high
+     - A lockout that rises between 2.70 and 2.95 V at every corner and crossing, an on-chip soft start, pgood from fb.
+     - Not built yet (signoff/pending, crossings_por, lockout, softstart, pgood_window, powerup_order).
