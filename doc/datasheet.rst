@@ -41,7 +41,7 @@ Pins
      - Switch node to the inductor
    * - fb
      - input
-     - Output sense, the top of the on-chip divider
+     - Output sense, the top of the on-chip divider. ring_damper returns its current here in the DCM idle, a few mA for a few ns.
    * - vref
      - input
      - 0.6 V reference from the host, held at 0.2 V until pgood rises and then ramped (start-up)

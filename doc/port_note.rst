@@ -45,6 +45,14 @@ Figures marked CI come from the clean-clone CI run of 8cd2076 recorded in the RE
      - Comparator OTA3 of Fig. 1 senses the inductor current (section II.1)
      - zcd, a common-gate pair of power-NMOS finger replicas
      - sw runs near and below 0 V, and the trip is set in amperes
+   * - Switching stage
+     - Non-overlapping drive of a PMOS and an NMOS switch (section II.1)
+     - Switches and drivers at 0.5 um (PMOS) and 0.6 um (NMOS), and an NMOS turn-on from a sense of sw beside the sense of the PMOS gate
+     - The kit states its 3.3 V gate rating at those lengths, and sw spends less time below ground
+   * - DCM idle
+     - Not treated
+     - ring_damper, an rppd and a PMOS-NMOS switch from sw to the output while both switches are held off
+     - The sw ring at about 55 MHz is damped within 30 ns, for emissions and for the simulation's time step
    * - Load-step helper
      - None
      - droop, a small current across the integrator capacitor on a fast undershoot

@@ -104,6 +104,10 @@ PROBE = 1.5e-6
 # fifth of the load at 10 mA (slow_hot, slow_cold, fast_cold), too far for one correction: while the last
 # cycles run in DCM this far off, a second run from the corrected vc is made and the two runs give vc.
 PROBE_BAND = 0.1
+# At 10 mA and fast_cold the pulses alternate between the minimum on-time and about 30 ns, not always in
+# pairs, and the mean of two cycles read 7.5 mA where four gave 10.7 mA; the second start from two cycles was
+# 13 mV high in vc and the run did not settle by 5.5 us.
+PROBE_CYCLES = 4
 RAMP_SPAN = 0.6e-6
 # a cycle that spends this share of its time with the inductor current near zero is taken as DCM
 DCM_CURRENT = 2e-3
@@ -404,14 +408,14 @@ def settled_start(env, name, code, ramp, held):
 
 
 def probe(env, name, code, held, ramp, vc, count):
-    """One short first run: its ramp levels, its last two cycles and their mean (vc, inductor current)."""
+    """One short first run: its ramp levels, its last cycles and their mean (vc, inductor current)."""
     vdd = float(env["vdd"])
     load = BENCHES[name]["load"][0][1]
     waves, _ = transient(env, name, f"{name}_probe{count}", code, [(0, load)], start_values(held, ramp, vc, VOUT), PROBE)
     table = cycle_table(waves, vdd)
     if len(table) < 4:
         raise BenchError(f"first run {count} of {name} shows {len(table)} whole cycles in {PROBE * 1e6:g} us")
-    last = table[-2:]
+    last = table[-PROBE_CYCLES:]
     point = (sum(cycle[1] for cycle in last) / len(last), sum(cycle[2] for cycle in last) / len(last))
     return {"levels": corner_ramp(waves), "last": last, "point": point}
 

@@ -2,7 +2,7 @@
 
 bodrail is a synchronous buck regulator that converts a 3.0 to 3.6 V supply to 1.2 V at up to 125 mA, switching at 4 MHz, for the SerDes and core rail of an optical-transceiver chip. It is built in IHP SG13G2 with the thick-oxide sg13_hv devices only, and every circuit is a hand-written ngspice netlist at transistor level.
 
-The loop is voltage mode. A PMOS beta multiplier on one rppd resistor biases every OTA, and every OTA has a PMOS input pair, so each OTA's Gm is k/R. The sawtooth comes from an OTA-C integrator whose Gm/C sets the period, so the switching frequency holds over temperature, and a 3-bit trim of the integrator capacitor takes out the process spread of rppd and cap_cmim. A folded-cascode error OTA with a type-III network compares half of Vout with the host's 0.6 V reference. Its output vc is compared with the ramp, and the PWM pulse drives a PMOS high-side and an NMOS low-side switch through a non-overlap cell and tapered drivers. A zero-current comparator turns the NMOS off at light load, so the converter runs in DCM at a fixed frequency. A droop detector drives a small current across the integrator capacitor on a fast undershoot. por holds both switches off until the reference and the clock are up and avin is above its lockout, and reports that on pgood.
+The loop is voltage mode. A PMOS beta multiplier on one rppd resistor biases every OTA, and every OTA has a PMOS input pair, so each OTA's Gm is k/R. The sawtooth comes from an OTA-C integrator whose Gm/C sets the period, so the switching frequency holds over temperature, and a 3-bit trim of the integrator capacitor takes out the process spread of rppd and cap_cmim. A folded-cascode error OTA with a type-III network compares half of Vout with the host's 0.6 V reference. Its output vc is compared with the ramp, and the PWM pulse drives a PMOS high-side and an NMOS low-side switch through a non-overlap cell and tapered drivers, all at the lengths for which the kit rates its hv gates at 3.3 V. The NMOS turns on as soon as sw has fallen after the PMOS turn-off, without waiting for the PMOS gate. A zero-current comparator turns the NMOS off at light load, so the converter runs in DCM at a fixed frequency, and ring_damper joins sw to the output through a resistor near the ring's impedance while both switches are held off in the DCM idle. A droop detector drives a small current across the integrator capacitor on a fast undershoot. por holds both switches off until the reference and the clock are up and avin is above its lockout, and reports that on pgood.
 
 ```
  vref ──►┌─────────────┐ vc  ┌──────────┐ rst ┌─────────┐ ┌──────────┐ gp ┌────────┐
@@ -13,6 +13,7 @@ The loop is voltage mode. A PMOS beta multiplier on one rppd resistor biases eve
  ┌──────────────── core ───────────┴─────────────┘  │      zcd ◄── sw, pgnd
  │ bias_beta (rppd) ──► sawtooth: Schmitt + integrator, ftrim[2:0]
  └──► bias currents to every block, bias_ok ──► por ─┘
+                       ring_damper: sw ── rppd ── fb while both switches are held off in DCM
 ```
 
 The inductor (1 uH, 50 mOhm) and the output capacitor (2.2 uF, 10 mOhm) are off chip. doc/ holds the datasheet (doc/datasheet.rst) with its curves, the port note that lists the changes from the published OTA-R design (doc/port_note.rst), the design review and the design notes.
@@ -26,7 +27,7 @@ The inductor (1 uH, 50 mOhm) and the output capacitor (2.2 uF, 10 mOhm) are off 
 | pgnd | ground | Power ground |
 | agnd | ground | Controller ground, joined to pgnd at the board |
 | sw | output | Switch node to the inductor |
-| fb | input | Output sense, the top of the on-chip divider |
+| fb | input | Output sense, the top of the on-chip divider. ring_damper returns its current here in the DCM idle (a few mA for a few ns) |
 | vref | input | 0.6 V reference from the host, held at 0.2 V until pgood rises and then ramped (see start-up) |
 | ftrim0 to ftrim2 | input | Frequency trim code, static avin or agnd levels, set once per die |
 | pgood | output | High once por has released the switches (avin above its lockout, reference and clock running), avin-level CMOS |
