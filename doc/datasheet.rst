@@ -1,7 +1,7 @@
 bodrail datasheet
 =================
 
-bodrail is a synchronous buck regulator in IHP SG13G2 that converts a 3.0 to 3.6 V supply to 1.2 V at up to 125 mA, switching at 4 MHz. It uses the thick-oxide sg13_hv devices only. The loop is voltage mode. A folded-cascode error OTA with a type-III network compares half of Vout with a 0.6 V reference from the host, and its output vc is compared with a sawtooth to drive a PMOS high-side and an NMOS low-side switch. Every OTA is biased from one beta multiplier on an rppd resistor, so the integrator that makes the sawtooth keeps its Gm/C, and the switching frequency with it, over temperature. A 3-bit trim of the integrator capacitor takes out the process spread. At light load a zero-current comparator turns the NMOS off, and the converter runs in DCM at the same frequency. The inductor and the output capacitor are off chip. There is no bandgap or soft start on chip yet, so the host supplies the reference and ramps it at start-up.
+bodrail is a synchronous buck regulator in IHP SG13G2 that converts a 3.0 to 3.6 V supply to 1.2 V at up to 125 mA, switching at 4 MHz. It uses the thick-oxide sg13_hv devices only. The loop is voltage mode. A folded-cascode error OTA with a type-III network compares half of Vout with a 0.6 V reference from the host, and its output vc is compared with a sawtooth to drive a PMOS high-side and an NMOS low-side switch. Every OTA is biased from one beta multiplier on an rppd resistor, so the integrator that makes the sawtooth keeps its Gm/C, and the switching frequency with it, over temperature. A 3-bit trim of the integrator capacitor takes out the process spread. At light load a zero-current comparator turns the NMOS off, and the converter runs in DCM at the same frequency. While both switches are then held off, ring_damper joins sw to the output through a resistor near the ring's impedance, so sw settles within 30 ns instead of ringing at about 55 MHz through the idle. The NMOS turns on as soon as sw has fallen after each PMOS turn-off. The inductor and the output capacitor are off chip. There is no bandgap or soft start on chip yet, so the host supplies the reference and ramps it at start-up.
 
 ::
 
@@ -13,6 +13,7 @@ bodrail is a synchronous buck regulator in IHP SG13G2 that converts a 3.0 to 3.6
     ┌──────────────── core ───────────┴─────────────┘  │      zcd ◄── sw, pgnd
     │ bias_beta (rppd) ──► sawtooth: Schmitt + integrator, ftrim[2:0]
     └──► bias currents to every block, bias_ok ──► por ─┘
+                          ring_damper: sw ── rppd ── fb while both switches are held off in DCM
 
 Pins
 ----
@@ -55,28 +56,49 @@ Pins
 Absolute maximum ratings
 ------------------------
 
-The only rating available is the kit's 3.3 V rating of the sg13_hv devices. No pin rating beyond it has been characterized. The convert (100 mA) and light_load (10 mA) benches print the largest VDS, VGS and VGD of the power switches and the lowest sw. The table gives them from the CI run of 8cd2076, extracted core.
+The only rating available is the kit's 3.3 V rating of the sg13_hv devices, which the process specification ("SG13G2 Process Specification", sections 2.4 and 2.5) states for the gate of hv NMOS of 0.6 um or longer and hv PMOS of 0.5 um or longer. The power switches and their drivers are drawn at those lengths. No pin rating beyond it has been characterized. The convert (100 mA) and light_load (10 mA) benches print the largest VDS, VGS and VGD of the power switches and the series PMOS of ring_damper, the largest excursion of the drivers' outputs, and the lowest sw, each also as the part above VIN at that instant. The table gives them from the CI run of 0321664, extracted core, over the last 2 us of each run.
 
 .. list-table::
    :header-rows: 1
-   :widths: 38 62
+   :widths: 40 15 15 15 15
 
    * - Stress
-     - Largest value in the converter runs
-   * - VDS of the power PMOS, 100 mA
-     - 4.33 V (tt), 4.04 V (slow_hot), 4.06 V (slow_cold), 4.59 V (fast_cold)
-   * - VDS of the power PMOS, 10 mA
-     - 4.33 V (fast_cold)
-   * - VGD, 100 mA
-     - 4.36 V (fast_cold)
-   * - VGS
-     - At the supply
-   * - Lowest sw
-     - -0.99 to -1.06 V over the four corners
-   * - Rating of the sg13_hv devices
+     - tt
+     - slow_hot
+     - slow_cold
+     - fast_cold
+   * - VIN
      - 3.3 V
+     - 3.0 V
+     - 3.0 V
+     - 3.6 V
+   * - Largest VDS, 100 mA
+     - 4.38 V
+     - 4.08 V
+     - 4.10 V
+     - 4.65 V
+   * - Part of it above VIN
+     - 1.08 V
+     - 1.08 V
+     - 1.10 V
+     - 1.05 V
+   * - Largest VGD, 100 mA
+     - 4.16 V
+     - 3.96 V
+     - 3.86 V
+     - 4.46 V
+   * - Largest VDS, 10 mA
+     - 4.07 V
+     - 3.77 V
+     - 3.82 V
+     - 4.37 V
+   * - sw below -0.5 V after the PMOS turn-off, 100 mA
+     - 0.90 ns
+     - 1.28 ns
+     - 0.96 ns
+     - 0.66 ns
 
-The converter exceeds the 3.3 V rating at every corner. The excess lies across the off PMOS while sw undershoots to about -1 V in the dead time, where the NMOS conducts in reverse with its gate at 0 V. Note also that at VIN above 3.3 V the off switch and the gate drive see the supply itself. This item is open (see Known limitations).
+The converter exceeds the 3.3 V rating at every corner in two ways. At VIN above 3.3 V the off switch, the gate drive and every device with the supply on its gate see the supply itself, which the specification's own VIN range causes. On top of that, sw falls to about -1.1 V for under 1.3 ns after each PMOS turn-off before the NMOS takes the current, and the off PMOS and the damper's series PMOS, whose drain follows sw through its resistor, then see about 1.1 V more than VIN. This item is open (see Known limitations).
 
 Recommended operating conditions
 --------------------------------
@@ -124,7 +146,7 @@ Recommended operating conditions
 Electrical characteristics
 --------------------------
 
-The figures cover four corners: tt (typical models, 3.3 V, 27 °C), slow_hot (ss, 3.0 V, 105 °C), slow_cold (ss, 3.0 V, -40 °C) and fast_cold (ff, 3.6 V, -40 °C). The slow corners take the high rppd and cap_cmim corners and fast_cold the low ones. Typ is the tt figure, and min and max are taken over the four corners. The converter runs use the application circuit below with vref at 0.6 V and the trim code that the trim search picks at each corner. Every figure comes from the clean-clone CI run of commit 8cd2076 (``signoff run signoff/bodrail.toml``). In the benches marked "extracted core" the drawn core (bias_beta and the sawtooth) is simulated from its extracted netlist and every other block from its schematic.
+The figures cover four corners: tt (typical models, 3.3 V, 27 °C), slow_hot (ss, 3.0 V, 105 °C), slow_cold (ss, 3.0 V, -40 °C) and fast_cold (ff, 3.6 V, -40 °C). The slow corners take the high rppd and cap_cmim corners and fast_cold the low ones. Typ is the tt figure, and min and max are taken over the four corners. The converter runs use the application circuit below with vref at 0.6 V and the trim code that the trim search picks at each corner. Every figure comes from the clean-clone CI run of commit 0321664 (``signoff run signoff/bodrail.toml``). In the benches marked "extracted core" the drawn core (bias_beta and the sawtooth) is simulated from its extracted netlist and every other block from its schematic.
 
 .. list-table::
    :header-rows: 1
@@ -137,108 +159,108 @@ The figures cover four corners: tt (typical models, 3.3 V, 27 °C), slow_hot (ss
      - Unit
      - Run
    * - Vout at 40 mA, settled before the load step
-     - 1.1996
-     - 1.1996
+     - 1.1978
+     - 1.2004
+     - 1.2013
+     - V
+     - CI of 0321664, load_step, extracted core
+   * - Vout at 100 mA
+     - 1.1983
+     - 1.2020
      - 1.2020
      - V
-     - CI of 8cd2076, load_step, extracted core
-   * - Vout at 100 mA
-     - 1.1990
-     - 1.2010
-     - 1.2010
-     - V
-     - CI of 8cd2076, convert, extracted core
+     - CI of 0321664, convert, extracted core
    * - Vout at 125 mA, settled after the load step
-     - 1.1977
+     - 1.1976
      - 1.1996
      - 1.1999
      - V
-     - CI of 8cd2076, load_step, extracted core
+     - CI of 0321664, load_step, extracted core
    * - Vout at 40 mA, 8 mismatch samples at tt
-     - 1.1974
+     - 1.1968
      -
-     - 1.2019
+     - 1.2024
      - V
-     - CI of 8cd2076, load_step, extracted core
+     - CI of 0321664, load_step, extracted core
    * - Vout at 125 mA, 8 mismatch samples at tt
      - 1.1967
      -
      - 1.2017
      - V
-     - CI of 8cd2076, load_step, extracted core
+     - CI of 0321664, load_step, extracted core
    * - Efficiency at 100 mA (note 1)
-     - 91.21
-     - 92.54
-     - 93.24
+     - 90.60
+     - 91.32
+     - 92.45
      - %
-     - CI of 8cd2076, convert, extracted core
+     - CI of 0321664, convert, extracted core
    * - Switching frequency, 100 mA
-     - 3.924
-     - 3.924
+     - 3.925
+     - 3.925
      - 4.058
      - MHz
-     - CI of 8cd2076, convert, extracted core
+     - CI of 0321664, convert, extracted core
    * - Vout deviation, 40 to 125 mA step in 100 ns
-     - 29.80
-     - 31.63
-     - 37.03
+     - 31.65
+     - 32.39
+     - 37.37
      - mV
-     - CI of 8cd2076, load_step, extracted core
+     - CI of 0321664, load_step, extracted core
    * - Recovery into ±1% after that step
-     - 3.01
-     - 3.53
-     - 4.67
+     - 3.04
+     - 3.57
+     - 4.69
      - us
-     - CI of 8cd2076, load_step, extracted core
+     - CI of 0321664, load_step, extracted core
    * - Peak reverse inductor current, 10 mA (DCM)
-     - 4.33
-     - 4.39
-     - 4.74
+     - 2.04
+     - 3.92
+     - 5.21
      - mA
-     - CI of 8cd2076, light_load, extracted core
+     - CI of 0321664, light_load, extracted core
    * - Controller current on avin, gate drive excluded, 100 mA, tt only
      -
-     - 0.639
+     - 0.644
      -
      - mA
-     - CI of 8cd2076, convert, extracted core
+     - CI of 0321664, convert, extracted core
    * - Error OTA input offset, sigma of 30 mismatch samples at tt
      -
      - 0.853
      -
      - mV
-     - CI of 8cd2076, ota_offset, schematic
+     - CI of 0321664, ota_offset, schematic
    * - Reference current after the 1 us and 100 us VIN ramps, the lesser
      - 6.89
      - 10.09
      - 11.16
      - uA
-     - CI of 8cd2076, startup, extracted core
+     - CI of 0321664, startup, extracted core
    * - VIN at which por releases and pgood rises, 100 us ramp
      - 2.767
      - 2.886
      - 2.955
      - V
-     - CI of 8cd2076, startup, extracted core
+     - CI of 0321664, startup, extracted core
    * - por release after VIN reaches 3.0 V, the later of the two ramps
      - 0.88
      - 1.11
      - 1.39
      - us
-     - CI of 8cd2076, startup, extracted core
+     - CI of 0321664, startup, extracted core
    * - VIN at which por asserts and pgood falls, VIN dipping slowly to 2.4 V
      - 2.504
      - 2.613
      - 2.693
      - V
-     - CI of 8cd2076, startup, extracted core
+     - CI of 0321664, startup, extracted core
 
 Note 1. The efficiency takes the power stored in the output filter over the measuring window off the input power (scripts/converter.py), because the filter's energy still changes slightly across the window.
 
 Loop
 ----
 
-The loop figures come from the averaged model (model/), which the model bench (scripts/model_bench.py) feeds with block runs at the same corner: the compensator with ota_fc as an AC run from fb to vc, ota_fc's open-loop gain and output resistance, the on-resistance of the power switches, and the sawtooth's levels and frequency at five temperatures on the extracted core. The stage is the board's L and C with a current-source load, in CCM at 100 and 125 mA and in DCM at 10 and 40 mA. The model leaves out the modulator's delay (pwm_comp, the latch and the drivers, about 17 ns in the first converter run at tt, which costs about 3 deg at 470 kHz) and the sampling of the PWM. The figures below are from the model bench in the CI run of 8cd2076.
+The loop figures come from the averaged model (model/), which the model bench (scripts/model_bench.py) feeds with block runs at the same corner: the compensator with ota_fc as an AC run from fb to vc, ota_fc's open-loop gain and output resistance, the on-resistance of the power switches, and the sawtooth's levels and frequency at five temperatures on the extracted core. The stage is the board's L and C with a current-source load, in CCM at 100 and 125 mA and in DCM at 10 and 40 mA. The model leaves out the modulator's delay (pwm_comp, the latch and the drivers, about 17 ns in the first converter run at tt, which costs about 3 deg at 470 kHz) and the sampling of the PWM. The figures below are from the model bench in the CI run of 0321664.
 
 .. list-table::
    :header-rows: 1
@@ -253,15 +275,15 @@ The loop figures come from the averaged model (model/), which the model bench (s
      - 51.2 (10 mA)
      - 53.4 (10 mA)
      - 52.1 (10 mA)
-     - 46.6 (100 mA)
+     - 46.8 (100 mA)
    * - Phase margin at 100 mA, deg
-     - 52.6
-     - 56.6
-     - 54.3
-     - 46.6
+     - 52.9
+     - 57.0
+     - 54.4
+     - 46.8
    * - Crossover at 100 mA, kHz
      - 470
-     - 499
+     - 498
      - 483
      - 441
    * - Crossover at 10 mA, kHz
@@ -280,8 +302,8 @@ The loop figures come from the averaged model (model/), which the model bench (s
      - 1.2001
      - 1.2002
    * - Output noise, 10 Hz to 2 MHz, uV rms (estimate)
-     - 63
-     - 67
+     - 62
+     - 66
      - 52
      - 59
    * - Sawtooth drift, -40 to 105 C at the trimmed code, ppm/C
@@ -290,7 +312,7 @@ The loop figures come from the averaged model (model/), which the model bench (s
      - 92
      - 184
 
-The output noise is an estimate: the compensator's .noise, referred to fb, is carried to Vout through the closed loop, because ngspice has no periodic noise analysis and its devices are silent in transient. The slow corners share one sawtooth sweep (ss at 3.0 V), so their drift is one figure. At 100 mA the model's Vout lies 0.82, 0.86, 1.14 and 0.19 mV from that of a transistor convert run at the same corner (model_check, CI of 8cd2076; model_agreement allows 6 mV).
+The output noise is an estimate: the compensator's .noise, referred to fb, is carried to Vout through the closed loop, because ngspice has no periodic noise analysis and its devices are silent in transient. The slow corners share one sawtooth sweep (ss at 3.0 V), so their drift is one figure. At 100 mA the model's Vout lies 1.84, 0.39, 1.78 and 0.31 mV (tt, slow_hot, slow_cold, fast_cold) from that of the converter run of the same convert bench (CI of 0321664; model_agreement allows 6 mV).
 
 Application circuit
 -------------------
@@ -361,7 +383,7 @@ Curves
 
 .. figure:: load_step.png
 
-   Vout and the inductor and load currents through the 40 to 125 mA step at tt (load_step bench, ``make load_step_png``, extracted core).
+   Vout and the inductor and load currents through the 40 to 125 mA step at tt (load_step bench of the CI run of 0321664, drawn by scripts/plots.py as ``make load_step_png`` does, extracted core).
 
 .. figure:: reference_startup.png
 
@@ -369,7 +391,7 @@ Curves
 
 .. figure:: bode.png
 
-   Loop gain and phase of the averaged loop at tt at each of the four loads (model bench, ``make model_png``).
+   Loop gain and phase of the averaged loop at tt at each of the four loads (model bench of the CI run of 0321664, drawn by scripts/plots.py as ``make model_png`` does).
 
 .. figure:: frequency_temperature.png
 
@@ -384,7 +406,7 @@ Known limitations
 
 The items below are open in the project's list of unmet figures. The crossings are block benches run once at ff_hot_low (ff, 3.0 V, 105 °C), ss_bcs_hot (ss with best-case passives, 3.0 V, 105 °C) and ff_wcs_cold (ff with worst-case passives, 3.6 V, -40 °C) by ``make crossings`` on 2026-12-23, with the core extracted where the bench uses it.
 
-- The power PMOS sees up to 4.59 V VDS and 4.36 V VGD at fast_cold, above the 3.3 V rating, when sw undershoots in the dead time (CI of 8cd2076, extracted core).
+- The power PMOS and the series PMOS of ring_damper see up to 4.65 V VDS and the PMOS 4.46 V VGD at fast_cold, above the 3.3 V rating, for under 1.3 ns after each PMOS turn-off while sw undershoots to about -1.1 V (CI of 0321664, extracted core).
 - The power-up with vref waiting at 0.2 V has not given a figure with the present compensator: a run at tt did not finish within the bench's 60 minutes on a shared machine (``make powerup``, 2026-12-24). The runs of the second cut, with vref ramped from 0 V after a release that the run assumed, peaked at 1.2102 V (tt), 1.2139 V (slow_hot) and 1.2135 V (slow_cold) but did not settle within 35 us, the fast_cold run did not finish, and the first pulses took 0.92 to 1.26 A, because vc starts from the por clamp below the ramp valley.
 - After a release from 125 to 40 mA, Vout peaked at 1.2324 V at slow_hot, above the 1.224 V top of the regulation band, and had not settled after 18 us (3.98 mV in the last 2 us). A 12 us run at tt peaked at 1.227 V. The release was not run at slow_cold, at fast_cold or over mismatch (``make release``, extracted core, made with the second cut's compensator and an earlier start of the converter runs at the clock edge).
 - por releases at 2.68 V at ff_hot_low and 2.61 V at ff_wcs_cold, below the 2.7 V floor, and never releases at ss_bcs_hot with VIN at 3.0 V, so a die at that crossing would not start at the bottom of the supply range (``make crossings``).

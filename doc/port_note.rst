@@ -3,7 +3,7 @@ Port note
 
 bodrail is a port of the voltage-mode converter in "A 1MHz, 3.3-V Synchronous Buck DC/DC Converter Using CMOS OTAs". It keeps that design's loop (section II.1, Synchronous Buck DC/DC Converter). An error OTA sets vc, an OTA comparator compares vc with a sawtooth from an OTA-C integrator, and non-overlapping control drives a PMOS and an NMOS switch, with a comparator that turns the NMOS off when the inductor current reaches zero. It also keeps the paper's idea of biasing the OTAs from a beta multiplier so that their Gm follows one resistor (section III, CMOS OTA). The table lists what we changed and why, and the paragraphs below it give the reasons that need more than a line.
 
-Figures marked CI come from the clean-clone CI run of 8cd2076 recorded in the README. "Extracted core" means that the bench simulated bias_beta and the sawtooth from the extracted layout of the core and every other block as a schematic. "Schematic" means a block bench in which every cell, bias_beta included, is a schematic. Values with no run named are design values of the cells.
+Figures marked CI come from the clean-clone CI run of 0321664 recorded in the README. "Extracted core" means that the bench simulated bias_beta and the sawtooth from the extracted layout of the core and every other block as a schematic. "Schematic" means a block bench in which every cell, bias_beta included, is a schematic. Values with no run named are design values of the cells.
 
 .. list-table::
    :header-rows: 1
@@ -59,7 +59,7 @@ Figures marked CI come from the clean-clone CI run of 8cd2076 recorded in the RE
      - The 40 to 125 mA step starts in DCM, far below the CCM duty
    * - Loop crossover
      - Not given
-     - 441 to 499 kHz at 100 mA with 46.6 to 56.6 deg, and 38 to 51 kHz at 10 mA with 47.8 to 53.4 deg (model bench), where the specification names about 200 kHz
+     - 441 to 498 kHz at 100 mA with 46.8 to 57.0 deg, and 38 to 51 kHz at 10 mA with 47.8 to 53.4 deg (model bench), where the specification names about 200 kHz
      - Recovery from the load step
    * - Reference and start-up
      - On-chip bandgap, VREF = 1.24 V (section II.3, Voltage Reference Circuit), 1 V out (section IV)
@@ -71,14 +71,14 @@ Integral action
 
 In the paper the error amplifier is an OTA loaded by a resistor, so the duty is proportional to the error (eq. (1)). To hold a duty D that loop needs an error of D VM / (Gm1 RA), which moves with VIN, with the load across the DCM to CCM boundary, with the ramp amplitude and with Gm1 RA. This is why section III holds Gm1 over temperature. In bodrail ota_fc holds its inverting input at vref through the type-III network, so the steady Vout is vref times the divider ratio (two 250 kOhm rppd legs), up to the OTA's finite gain and offset, whatever the duty. We therefore use the beta multiplier's tracking for the sawtooth frequency instead. The network's zeros are split, near 55 kHz and 200 kHz at tt, one on each side of the 107 kHz resonance of the output filter, so that the DCM loop at 10 mA, which crosses near 45 kHz, also gets its phase back, and its poles sit near 2.1 MHz (model bench; design notes, phase margin under 45 deg).
 
-Integral action asks for DC gain and a low offset rather than a precise Gm. ota_fc gives 80.85 to 82.34 dB of DC gain over the four corners (CI, ota_fc_ac, schematic) and an offset sigma of 0.853 mV over 30 samples (CI, ota_offset, schematic). Vout reads 1.1990 to 1.2010 V at 100 mA over the corners (CI, convert, extracted core) and 1.1967 to 1.2019 V at 40 and 125 mA over eight mismatch samples at tt (CI, load_step, extracted core), inside the specification's 1.2 V +/- 2%.
+Integral action asks for DC gain and a low offset rather than a precise Gm. ota_fc gives 80.85 to 82.34 dB of DC gain over the four corners (CI, ota_fc_ac, schematic) and an offset sigma of 0.853 mV over 30 samples (CI, ota_offset, schematic). Vout reads 1.1983 to 1.2020 V at 100 mA over the corners (CI, convert, extracted core) and 1.1967 to 1.2024 V at 40 and 125 mA over eight mismatch samples at tt (CI, load_step, extracted core), inside the specification's 1.2 V +/- 2%.
 
 Frequency and process
 ---------------------
 
-Going from 1 to 4 MHz lets the inductor shrink from 15 to 1 uH and the capacitor from 47 to 2.2 uF, which puts the LC resonance at 107 kHz (design review, first reading 2). At 10 mA, 3.6 V and fast_cold the DCM on-time is only 25 to 26 ns by the design review's hand estimate, so the minimum on-time must stay under 20 ns, and it measures 9.85 to 16.32 ns (CI, pwm_comp, schematic). Efficiency at 100 mA is 91.21 to 93.24% over the corners (CI, convert, extracted core, with the filter's stored energy taken off). The paper reports 80% or more from 40 to 125 mA at 3.3 V (section IV).
+Going from 1 to 4 MHz lets the inductor shrink from 15 to 1 uH and the capacitor from 47 to 2.2 uF, which puts the LC resonance at 107 kHz (design review, first reading 2). At 10 mA, 3.6 V and fast_cold the DCM on-time is only 25 to 26 ns by the design review's hand estimate, so the minimum on-time must stay under 20 ns, and it measures 9.85 to 16.32 ns (CI, pwm_comp, schematic). Efficiency at 100 mA is 90.60 to 92.45% over the corners (CI, convert, extracted core, with the filter's stored energy taken off), about 1.2 points below the switches at minimum length, because their gates now take 94 pF against 53 pF (deadtime bench at tt, schematic). The paper reports 80% or more from 40 to 125 mA at 3.3 V (section IV).
 
-The hv devices are rated at 3.3 V, and VIN reaches 3.6 V. In the dead time sw undershoots to -0.99 to -1.06 V, and the power PMOS then sees 4.04 to 4.59 V across drain and source (CI, convert, extracted core). This stress is open in the pending list (device_stress).
+The hv devices are rated at 3.3 V for gates of 0.5 um (PMOS) and 0.6 um (NMOS) or longer, and the switches and drivers are drawn at those lengths. VIN reaches 3.6 V. After each PMOS turn-off sw undershoots to -1.05 to -1.10 V, for 0.66 to 1.28 ns below -0.5 V, before the NMOS, now turned on from a sense of sw, takes the current, and the power PMOS then sees 4.08 to 4.65 V across drain and source (CI, convert, extracted core). This stress is open in the pending list (device_stress).
 
 Ramp comparator, integrator and trim
 ------------------------------------
@@ -87,19 +87,19 @@ In the paper the Schmitt trigger's thresholds are R2 (IR +/- IB2), a resistor ti
 
 The integrator pair runs linearly at 0.15 V across its inputs, so its current is Gm times a fixed voltage and the period is 6.7 RC. The pair matches the beta multiplier's unit device in type, length and current density, in strong inversion, so its Gm is 1/R. A saturated pair would copy its tail current, which drifts like the reference current rather than like Gm. The integrator's Gm drifts by 64.95 to 96.24 ppm/C (box method, -40 to 105 C) at tt, slow_hot and fast_cold (CI, gm_drift, extracted core), under the specification's 150 ppm/C stretch. The paper gives 150 ppm/C over 0 to 100 C for its compensated error-amplifier OTA (section IV). The ramp resets in 6.31 to 8.08 ns (CI, sawtooth, extracted core).
 
-Since Gm/C is k/(RC), the frequency follows rppd and cap_cmim, and their process spread stays. The paper has no trim. bodrail switches 1, 2 and 4 units of 83 fF on the ramp capacitor at their bottom plates from ftrim0 to ftrim2, and a set bit removes its units, so the frequency rises with the code. Code 4 gives 4.016 MHz at tt (trim run of the convert bench, extracted core). Each converter bench finds the code on the core at 27 C and 3.3 V with its corner's process and passives, and keeps it over temperature and supply. The 3-bit trim replaced a planned 4-step one, which spanned 1.35:1 where the corners need 1.49:1 (design review, first reading 9). The converter runs at 3.924 to 4.058 MHz over the corners (CI, convert, extracted core), against the specification's 3.2 to 4.8 MHz.
+Since Gm/C is k/(RC), the frequency follows rppd and cap_cmim, and their process spread stays. The paper has no trim. bodrail switches 1, 2 and 4 units of 83 fF on the ramp capacitor at their bottom plates from ftrim0 to ftrim2, and a set bit removes its units, so the frequency rises with the code. Code 4 gives 4.016 MHz at tt (trim run of the convert bench, extracted core). Each converter bench finds the code on the core at 27 C and 3.3 V with its corner's process and passives, and keeps it over temperature and supply. The 3-bit trim replaced a planned 4-step one, which spanned 1.35:1 where the corners need 1.49:1 (design review, first reading 9). The converter runs at 3.925 to 4.058 MHz over the corners (CI, convert, extracted core), against the specification's 3.2 to 4.8 MHz.
 
 Zero-current detection
 ----------------------
 
-A plain PMOS-input pair cannot take sw near and below 0 V without a level shift. The level shifts we tried first settled with a 10 ns time constant or lost 0.4 V of bias when sw fell to -0.7 V, so the detector stayed tripped through the blank (design notes, zcd front end). A trip set in volts would also move with the NMOS on-resistance (design review, first reading 7). The zcd compares two single 5 um fingers of the power NMOS with their gates at pvin, one on sw and one on pgnd, in a common-gate pair whose inputs enter at the sources. A current near Vsg/R is injected on the sw side only, so the pair balances when the forward inductor current is 1280 times that current. It trips at 16.37 to 18.78 mA, turns the NMOS off 7.99 to 9.23 ns after the current crosses the trip, and leaves a reverse peak of 4.34 to 4.75 mA (CI, zcd, schematic). The reverse_current row of the converter at 10 mA (light_load, extracted core) is met at every corner in the same run. Open items are a trip sigma of 3.7 mA over 20 mismatch samples at tt and trips of 14.4 and 22.5 mA at two crossings (pending list, zcd_mismatch and crossings_zcd).
+A plain PMOS-input pair cannot take sw near and below 0 V without a level shift. The level shifts we tried first settled with a 10 ns time constant or lost 0.4 V of bias when sw fell to -0.7 V, so the detector stayed tripped through the blank (design notes, zcd front end). A trip set in volts would also move with the NMOS on-resistance (design review, first reading 7). The zcd compares two single 5 um fingers of the 0.6 um power NMOS with their gates at pvin, one on sw and one on pgnd, in a common-gate pair whose inputs enter at the sources. A current near Vsg/R is injected on the sw side only, so the pair balances when the forward inductor current is 1600 times that current. It trips at 16.33 to 18.78 mA, turns the NMOS off 8.70 to 10.39 ns after the current crosses the trip, and leaves a reverse peak of 4.83 to 5.21 mA (CI, zcd, schematic). The reverse_current row of the converter at 10 mA (light_load, extracted core) is met at every corner in the same run. Open items are a trip sigma of 3.7 mA over 20 mismatch samples at tt and trips of 14.4 and 22.5 mA at two crossings (pending list, zcd_mismatch and crossings_zcd).
 
 droop and the crossover
 -----------------------
 
 At 40 mA the converter runs in DCM, where the duty is 0.13 to 0.16 below the CCM duty at 125 mA, and with a 200 kHz crossover the linear loop alone would sag about 100 mV on the 40 to 125 mA step, against the specification's 60 mV (design review, first reading 1, hand estimate). droop compares fb with a 3 us copy of itself set 4.5 mV lower. While fb falls below that copy and also lies below 1.182 V, droop drives 0.15 uA across C1, into boost and out of the OTA's inverting node, so that vc climbs without a kick through R2. droop has its own trip pair, with an offset sigma of 0.671 mV over 30 samples (CI, droop_trip, schematic).
 
-With the first network's 200 kHz crossover the step took more than 10 us to recover and overshot once droop helped (design review, review of the first cut, 6). The loop now crosses at 441 to 499 kHz at 100 mA and at 38 to 51 kHz at 10 mA, with 46.6 to 53.4 deg at the worst load of each corner (model bench, every corner, schematic blocks on the extracted core). The second network, with both zeros near 125 kHz, had given only 39.9 to 44.9 deg at 10 mA, and the split zeros of the present one fixed that (design notes). The step deviates by 29.8 to 37.0 mV and recovers in 3.0 to 4.7 us (CI, load_step, extracted core), against the specification's 60 mV and 20 us.
+With the first network's 200 kHz crossover the step took more than 10 us to recover and overshot once droop helped (design review, review of the first cut, 6). The loop now crosses at 441 to 499 kHz at 100 mA and at 38 to 51 kHz at 10 mA, with 46.8 to 53.4 deg at the worst load of each corner (model bench, every corner, schematic blocks on the extracted core). The second network, with both zeros near 125 kHz, had given only 39.9 to 44.9 deg at 10 mA, and the split zeros of the present one fixed that (design notes). The step deviates by 31.7 to 37.4 mV and recovers in 3.0 to 4.7 us (CI, load_step, extracted core), against the specification's 60 mV and 20 us.
 
 Reference and start-up
 ----------------------

@@ -42,43 +42,49 @@ The power-up has not been run to the end with this order and the present compens
 
 ## Results
 
-The core is simulated from its extracted netlist in every bench that uses it (convert, light_load, load_step, model, model_check, startup, sawtooth and gm_drift); the other blocks are schematics. Every row comes from the clean-clone .ci/run of commit 8cd2076 on 2026-12-24 (`signoff run signoff/bodrail.toml`, verdict SIGNOFF PASS, every row met and the three planted faults caught). loop_phase_margin is the least margin of the averaged loop over 10, 40, 100 and 125 mA (model), and model_agreement the difference between the model's Vout at 100 mA and a transistor convert run at the same corner. A blank cell is a corner that the row does not take. Rows below the stretch rows are the project's own, from the block budgets of the plan.
+The core is simulated from its extracted netlist in every bench that uses it (convert, light_load, load_step, model, startup, sawtooth and gm_drift); the other blocks are schematics. Every row comes from the clean-clone .ci/run of commit 0321664 on 2026-12-24 (`signoff run signoff/bodrail.toml`, verdict SIGNOFF PASS, every row met and the three planted faults caught). loop_phase_margin is the least margin of the averaged loop over 10, 40, 100 and 125 mA (model), and model_agreement the difference between the model's Vout at 100 mA and the transistor run of the same convert bench. A blank cell is a corner that the row does not take. Rows below the stretch rows are the project's own, from the block budgets of the plan.
 
 | Row | Limit | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
-| regulation_tt | 1.176 to 1.224 V | 1.2010 |  |  |  |
-| regulation | 1.176 to 1.224 V | 1.2010 | 1.1993 | 1.1990 | 1.2004 |
-| vout_40ma | 1.176 to 1.224 V | 1.1996 | 1.2020 | 1.2000 | 1.1997 |
-| vout_125ma | 1.176 to 1.224 V | 1.1996 | 1.1996 | 1.1977 | 1.1999 |
-| vout_40ma_mismatch | 1.176 to 1.224 V | 1.1974 to 1.2019 over 8 samples |  |  |  |
+| regulation_tt | 1.176 to 1.224 V | 1.2020 |  |  |  |
+| regulation | 1.176 to 1.224 V | 1.2020 | 1.1997 | 1.1983 | 1.2005 |
+| vout_40ma | 1.176 to 1.224 V | 1.2004 | 1.2013 | 1.1978 | 1.2006 |
+| vout_125ma | 1.176 to 1.224 V | 1.1996 | 1.1994 | 1.1976 | 1.1999 |
+| vout_40ma_mismatch | 1.176 to 1.224 V | 1.1968 to 1.2024 over 8 samples |  |  |  |
 | vout_125ma_mismatch | 1.176 to 1.224 V | 1.1967 to 1.2017 over 8 samples |  |  |  |
-| efficiency | at least 70 % | 92.54 | 91.21 | 93.24 | 92.82 |
-| switching_frequency | 3.2 to 4.8 MHz | 3.924 | 3.946 | 3.991 | 4.058 |
+| efficiency | at least 70 % | 91.32 | 90.60 | 92.45 | 90.94 |
+| switching_frequency | 3.2 to 4.8 MHz | 3.925 | 3.946 | 3.991 | 4.058 |
 | gm_drift | at most 500 ppm/C | 64.95 | 96.24 |  | 83.99 |
-| step_deviation | at most 60 mV | 31.63 | 37.03 | 36.64 | 29.80 |
-| step_recovery | at most 20 us | 3.53 | 4.25 | 4.67 | 3.01 |
-| reverse_current | at most 30 mA | 4.39 | 4.39 | 4.74 | 4.33 |
-| controller_current | at most 1 mA | 0.639 |  |  |  |
+| step_deviation | at most 60 mV | 32.39 | 37.37 | 35.73 | 31.65 |
+| step_recovery | at most 20 us | 3.57 | 4.28 | 4.69 | 3.04 |
+| reverse_current | at most 30 mA | 3.92 | 4.84 | 5.21 | 2.04 |
+| controller_current | at most 1 mA | 0.644 |  |  |  |
 | error_ota_offset | at most 1.5 mV | sigma 0.853 over 30 samples |  |  |  |
-| bias_startup | at least 1 uA | 10.09 | 11.16 | 6.89 | 9.08 |
-| loop_phase_margin | at least 45 deg | 51.16 | 53.44 | 52.08 | 46.59 |
-| model_agreement | at most 6 mV | 0.82 | 0.86 | 1.14 | 0.19 |
+| bias_startup | at least 1 uA | 10.09 | 11.16 | 6.89 | 9.07 |
+| loop_phase_margin | at least 45 deg | 51.16 | 53.44 | 52.08 | 46.77 |
+| model_agreement | at most 6 mV | 1.84 | 0.39 | 1.78 | 0.31 |
 | gm_drift_stretch (stretch) | at most 150 ppm/C | 64.95 | 96.24 |  | 83.99 |
-| efficiency_stretch (stretch) | at least 80 % | 92.54 |  |  |  |
+| efficiency_stretch (stretch) | at least 80 % | 91.32 |  |  |  |
 | pwm_delay_low | at most 10 ns | 7.27 | 7.14 | 9.02 | 6.94 |
 | pwm_delay_high | at most 10 ns | 7.40 | 7.76 | 9.37 | 6.93 |
 | min_on_time | at most 20 ns | 12.59 | 16.32 | 14.70 | 9.85 |
-| dead_time_rise | 1 to 10 ns | 1.70 | 2.48 | 1.79 | 1.23 |
-| dead_time_fall | 1 to 10 ns | 1.95 | 2.84 | 2.01 | 1.40 |
-| gate_edge_pmos | at most 2 ns | 0.80 | 1.08 | 0.84 | 0.63 |
-| gate_edge_nmos | at most 2 ns | 0.67 | 0.91 | 0.75 | 0.51 |
-| zcd_trip | 15 to 20 mA | 17.68 | 16.72 | 16.37 | 18.78 |
-| zcd_turn_off | at most 30 ns | 8.58 | 9.00 | 9.23 | 7.99 |
-| zcd_reverse_peak | at most 30 mA | 4.39 | 4.40 | 4.75 | 4.34 |
+| dead_time_rise | 1 to 10 ns | 1.99 | 2.93 | 2.03 | 1.42 |
+| dead_time_fall | 1 to 10 ns | 1.49 | 1.89 | 1.47 | 1.24 |
+| sw_undershoot_fast | at most 1.5 ns | 0.90 |  |  | 0.67 |
+| sw_undershoot_slow | at most 3 ns |  | 1.30 | 0.98 |  |
+| gate_edge_pmos | at most 2 ns | 0.78 | 1.04 | 0.76 | 0.63 |
+| gate_edge_nmos | at most 2 ns | 0.71 | 0.92 | 0.74 | 0.56 |
+| zcd_trip | 15 to 20 mA | 17.77 | 16.83 | 16.33 | 18.78 |
+| zcd_turn_off | at most 30 ns | 9.59 | 10.39 | 10.20 | 8.70 |
+| zcd_reverse_peak | at most 30 mA | 4.87 | 4.83 | 5.21 | 4.86 |
+| damper_off_while_switching | at most 10 uA | 1.53 | 1.00 | 1.25 | 2.29 |
+| damper_lead | at least 1 ns | 6.65 | 6.50 | 6.56 | 6.74 |
+| ring_peak | at most 0.3 V | 0.017 | 0.055 | 0.038 | 0.004 |
+| damper_loss | at most 0.5 mW | 0.158 | 0.129 | 0.135 | 0.201 |
 | error_ota_gain | at least 60 dB | 81.41 | 80.85 | 82.34 | 81.82 |
 | error_ota_swing_low | at most 0.4 V | 0.325 | 0.375 | 0.25 | 0.275 |
 | saw_reset | at most 10 ns | 6.83 | 7.85 | 8.08 | 6.31 |
-| droop_trip_mv | 4 to 12 mV | 8.29 | 7.68 | 8.94 | 8.91 |
+| droop_trip_mv | 4 to 12 mV | 8.29 | 7.67 | 8.94 | 8.91 |
 | droop_trip_mv_mismatch | 4 to 12 mV | 7.09 to 9.47 over 30 samples |  |  |  |
 | droop_offset | sigma at most 1.5 mV | 0.671 over 30 samples |  |  |  |
 | droop_gate | 1.176 to 1.188 V | 1.1821 | 1.1820 | 1.1820 | 1.1822 |
@@ -87,25 +93,42 @@ The core is simulated from its extracted netlist in every bench that uses it (co
 | droop_steady_mismatch | at most 0.1 uA | 7.8e-05 to 2.3e-04 over 30 samples |  |  |  |
 | droop_release | at most 0.1 uA | 1.5e-05 | 2.5e-05 | 1.2e-05 | 1.1e-05 |
 | droop_release_mismatch | at most 0.1 uA | 1.2e-05 to 1.8e-05 over 30 samples |  |  |  |
-| droop_supply | at most 50 uA | 42.8 | 47.4 | 29.0 | 39.8 |
+| droop_supply | at most 50 uA | 42.8 | 47.4 | 29.0 | 39.7 |
 | por_release | 2.7 to 3.0 V | 2.886 | 2.955 | 2.949 | 2.767 |
 | por_release_delay | at most 10 us | 1.11 | 1.39 | 1.37 | 0.88 |
 | por_dip_fall | 2.45 to 2.75 V | 2.613 | 2.673 | 2.693 | 2.504 |
 
 signoff/core.toml passed (SIGNOFF PASS) with DRC, LVS, the extraction and gm_drift_extracted at 64.95, 96.24 and 83.99 ppm/C (tt, slow_hot, fast_cold).
 
-The power devices see more than their rating. In the convert runs of the same CI run the largest VDS on the power PMOS is 4.33 V at tt, 4.04 V at slow_hot, 4.06 V at slow_cold and 4.59 V at fast_cold, and the largest gate-to-drain voltage 4.36 V (fast_cold), reached when sw undershoots to -0.99 to -1.06 V in the dead time, while VGS stays at the supply. At 10 mA (light_load) the PMOS sees at most 4.33 V (fast_cold). The kit rates the hv devices at 3.3 V.
+The switches and drivers sit at the rated lengths, but the power devices still see more than the 3.3 V at which the kit rates the hv devices. At VIN above 3.3 V every device with the supply across it or on its gate is above the rating, which the specification's own VIN range causes. What the design adds is the excursion of sw outside the rails. sw still falls to about -1.1 V before the NMOS takes the current after the PMOS turn-off, but it now spends at most 1.3 ns below -0.5 V, and the ring in the DCM idle is gone. The table gives the largest values over the last 2 us of each converter run of the same CI run, taken over the power switches and the series PMOS of ring_damper, and the part of each above VIN at that instant.
+
+| Figure (CI, extracted core) | tt | slow_hot | slow_cold | fast_cold |
+|---|---|---|---|---|
+| VIN (V) | 3.3 | 3.0 | 3.0 | 3.6 |
+| Largest VDS at 100 mA (V) | 4.38 | 4.08 | 4.10 | 4.65 |
+| of which above VIN (V) | 1.08 | 1.08 | 1.10 | 1.05 |
+| Largest VGD at 100 mA (V) | 4.16 | 3.96 | 3.86 | 4.46 |
+| of which above VIN (V) | 0.86 | 0.96 | 0.86 | 0.86 |
+| Largest VDS at 10 mA (V) | 4.07 | 3.77 | 3.82 | 4.37 |
+| of which above VIN (V) | 0.76 | 0.76 | 0.81 | 0.77 |
+| Gate and driver outputs beyond the rails (V) | 0.08 | 0.10 | 0.07 | 0.06 |
+| sw below -0.5 V after the PMOS turn-off, 100 mA (ns) | 0.90 | 1.28 | 0.96 | 0.66 |
+| sw below -0.5 V after the PMOS turn-off, 10 mA (ns) | 0.66 | 1.03 | 0.75 | 0.47 |
+| sw ring 30 ns after the zcd turn-off, 10 mA (V) | 0.020 | 0.057 | 0.041 | 0.007 |
+| ring_damper loss in its switch and resistor, 10 mA (pJ a cycle) | 12.8 | 12.4 | 14.4 | 14.6 |
+
+The gate and driver row is the largest of the power gates' VGS and the final drivers' outputs beyond pvin or pgnd. The damper's gate drive, about 30 pJ a cycle on the ring_damper bench, is part of the controller current.
 
 ### Loop model
 
-The model bench fits the compensator's AC run at each corner and computes the averaged loop (model/). Its figures in the same CI run:
+The model bench fits the compensator's AC run at each corner and computes the averaged loop (model/). The convert bench runs the same model before its converter run, which gives model_agreement. Their figures in the same CI run:
 
 | Figure (model) | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|
-| Phase margin at 10 / 40 / 100 mA (deg) | 51.2 / 73.3 / 52.6 | 53.4 / 76.7 / 56.6 | 52.1 / 74.8 / 54.3 | 47.8 / 68.5 / 46.6 |
-| Crossover at 10 / 100 mA (kHz) | 44.2 / 470 | 38.0 / 499 | 37.6 / 483 | 50.6 / 441 |
-| Vout at 100 mA, model / transistors (V) | 1.2002 / 1.2010 | 1.2001 / 1.1993 | 1.2001 / 1.1990 | 1.2002 / 1.2004 |
-| Output noise, 10 Hz to 2 MHz (uV rms, estimate) | 63 | 67 | 52 | 59 |
+| Phase margin at 10 / 40 / 100 mA (deg) | 51.2 / 73.3 / 52.9 | 53.4 / 76.7 / 57.0 | 52.1 / 74.8 / 54.4 | 47.8 / 68.5 / 46.8 |
+| Crossover at 10 / 100 mA (kHz) | 44.2 / 470 | 38.0 / 498 | 37.6 / 483 | 50.6 / 441 |
+| Vout at 100 mA, model / transistors (V) | 1.2002 / 1.2020 | 1.2001 / 1.1997 | 1.2001 / 1.1983 | 1.2002 / 1.2005 |
+| Output noise, 10 Hz to 2 MHz (uV rms, estimate) | 62 | 66 | 52 | 59 |
 | Sawtooth drift, -40 to 105 C (ppm/C) | 130 | 92 | 92 | 184 |
 
 The 125 mA margin equals the 100 mA one to the first decimal, because the stage has a current-source load. The noise is an estimate from the compensator's .noise carried through the loop, since ngspice has no periodic noise analysis. The rppd resistors give 1.0 to 1.3% of the compensator's noise power. The Bode plot and the frequency against temperature are in the datasheet.
@@ -140,7 +163,15 @@ The 125 to 40 mA release (`make release`, extracted core, made with the earlier 
 
 ### CPU time
 
-CPU times are user plus system time on one thread for each run, as the converter benches print them (cpu_seconds) in the CI run of 8cd2076, with eight or more runs sharing eight cores (an efficiency sweep and a power-up run outside CI shared the machine for part of it); each includes the trim search, the operating point and the first runs. convert took 469 s (slow_hot) to 638 s (fast_cold), load_step, now 16 us long, 1,330 s (slow_hot) to 1,823 s (fast_cold) at the corners and 1,321 to 1,401 s in the 8 samples, light_load, which makes two first runs at 10 mA, 1,109 s (slow_hot) to 1,581 s (fast_cold), and model_check, the model and one convert run, 472 to 647 s. At tt, convert took 530 s, load_step 1,435 s and light_load 1,239 s. That is over the 4 minutes planned for each run, and the 12 load_step runs alone take about 5.1 CPU hours, so CI is over its 150 CPU minutes (signoff/pending: converter_cpu, ci_cpu). The clean-clone .ci/run took 531 CPU minutes (31,744 s user and 91 s system) and 75.9 minutes of wall time on 8 cores, with the verdict SIGNOFF PASS for both configurations.
+CPU times are user plus system time on one thread for each run, as the converter benches print them (cpu_seconds) in the CI run of 0321664, with up to eight runs sharing eight cores. Each includes the trim search, the operating point and the first runs, and convert includes the model bench's block runs and the model, which it now makes before its converter run (about 60 s), so model_check and its four converter runs are gone.
+
+| Bench (CI of 0321664) | tt | slow_hot | slow_cold | fast_cold | 8 samples at tt |
+|---|---|---|---|---|---|
+| convert, 100 mA, with the model (s) | 576 | 504 | 660 | 696 |  |
+| light_load, 10 mA, two first runs (s) | 854 | 712 | 1,001 | 968 |  |
+| load_step, 16 us (s) | 1,373 | 1,277 | 1,692 | 1,659 | 1,359 to 1,449 |
+
+In the CI run of 8cd2076 light_load took 1,109 to 1,581 s and load_step 1,330 to 1,823 s at the corners. ring_damper cut the time points of a 10 mA run from about 10,400 to 6,200 a microsecond at tt (design notes, time points before and after each change), while at 100 mA neither the damper nor the prompt NMOS turn-on moved the count much. Every converter run is still over the 4 minutes planned, and the 12 load_step runs alone take about 4.8 CPU hours, so CI is over its 150 CPU minutes (signoff/pending: converter_cpu, ci_cpu). The clean-clone .ci/run took 469 CPU minutes (28,061 s user and 86 s system) and 63.4 minutes of wall time on 8 cores, with the verdict SIGNOFF PASS for both configurations; an efficiency sweep outside CI shared the machine for its last 6 minutes.
 
 ## Layout
 
