@@ -116,6 +116,7 @@ DCM_IDLE = 0.1
 # sw below this after a PMOS turn-off is counted as undershoot, within this span of the turn-off
 SW_LOW = -0.5
 FALL_SPAN = 10e-9
+# the DCM ring is read from this long after the zcd's NMOS turn-off
 RING_DELAY = 30e-9
 
 SETTLE_WINDOW = 2e-6
@@ -125,7 +126,8 @@ SETTLE_VC = 10e-3
 # The damper's current is its rppd's body current, from mid to sw
 DAMPER_CURRENT = "@n.xdut.xdamp.xrd.nr1[ibody]"
 WAVES = ["v(vout)", "v(sw)", "v(fb)", "v(pvin)", "v(avin)", "v(pgnd)", "i(vipv)", "i(via)", "i(vil)", "i(vld)",
-         "v(xdut.vc)", "v(xdut.gp)", "v(xdut.gn)", "v(xdut.ramp)", "v(xdut.clk)", "v(xdut.xdamp.mid)", "v(xdut.xdamp.x)", DAMPER_CURRENT]
+         "v(xdut.vc)", "v(xdut.gp)", "v(xdut.gn)", "v(xdut.ramp)", "v(xdut.clk)",
+         "v(xdut.xdamp.mid)", "v(xdut.xdamp.x)", DAMPER_CURRENT]
 
 
 class BenchError(RuntimeError):
