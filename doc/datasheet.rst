@@ -379,7 +379,7 @@ Curves
 
 .. figure:: efficiency.png
 
-   Efficiency against load at tt (``make efficiency``, one convert run a load, extracted core).
+   Efficiency against load at tt (``make efficiency`` of 2026-12-24, one convert run a load, extracted core). The rated-length switches cost 1.2 points at 100 mA and 6.8 points at 10 mA against the minimum-length ones, because of their larger gates.
 
 .. figure:: load_step.png
 
@@ -410,5 +410,5 @@ The items below are open in the project's list of unmet figures. The crossings a
 - The power-up with vref waiting at 0.2 V has not given a figure with the present compensator: a run at tt did not finish within the bench's 60 minutes on a shared machine (``make powerup``, 2026-12-24). The runs of the second cut, with vref ramped from 0 V after a release that the run assumed, peaked at 1.2102 V (tt), 1.2139 V (slow_hot) and 1.2135 V (slow_cold) but did not settle within 35 us, the fast_cold run did not finish, and the first pulses took 0.92 to 1.26 A, because vc starts from the por clamp below the ramp valley.
 - After a release from 125 to 40 mA, Vout peaked at 1.2324 V at slow_hot, above the 1.224 V top of the regulation band, and had not settled after 18 us (3.98 mV in the last 2 us). A 12 us run at tt peaked at 1.227 V. The release was not run at slow_cold, at fast_cold or over mismatch (``make release``, extracted core, made with the second cut's compensator and an earlier start of the converter runs at the clock edge).
 - por releases at 2.68 V at ff_hot_low and 2.61 V at ff_wcs_cold, below the 2.7 V floor, and never releases at ss_bcs_hot with VIN at 3.0 V, so a die at that crossing would not start at the bottom of the supply range (``make crossings``).
-- The zcd trips at 14.4 mA at ff_wcs_cold and 22.5 mA at ss_bcs_hot against 15 to 20 mA (``make crossings``). A 20-sample mismatch run of the zcd bench at tt gave a trip sigma of 3.7 mA, so the window holds in about half the dies (schematic). The light_load bench was not run at the crossings or over mismatch, so the reverse current there is not known.
+- The zcd trips at 14.4 mA at ff_wcs_cold and 22.7 mA at ss_bcs_hot against 15 to 20 mA (zcd bench at the crossings, 2026-12-24). A 20-sample mismatch run of the zcd bench at tt gave a trip sigma of 3.7 mA, so the window holds in about half the dies (schematic). The light_load bench was not run at the crossings or over mismatch, so the reverse current there is not known.
 - ota_fc keeps 60 dB of gain only down to 0.425 V at ss_bcs_hot, against 0.4 V planned (``make crossings``).

@@ -281,3 +281,6 @@ Time points before and after each change
    The convert run of the last state includes the model (about 60 s), which the bench now runs first. At 100 mA neither change moved the count much: the prompt turn-on shortened the undershoot by 0.55 ns but the points of the falling edge went from 14.2 to 12.9% only, because most of them sit in the fast fall of sw and the NMOS turn-on itself rather than in the plateau below ground. ring_damper took 40% of the points out of the 10 mA run. After it, the idle from about 130 to 240 ns of the period costs 5 points per 10 ns (the 2 ns largest step), and the points of a 10 mA cycle (about 1,575) gather at the clock and the PMOS turn-on (310 in the 20 ns around them), the PMOS turn-off (430 from 20 to 40 ns), and the zcd's NMOS turn-off with the damper's turn-on (450 from 70 to 100 ns).
 
    Over the corners, the clean-clone CI run of 0321664 (every change in) took 576, 504, 660 and 696 s for convert (tt, slow_hot, slow_cold, fast_cold, each with the model's block runs and the model), 854, 712, 1,001 and 968 s for light_load, and 1,373, 1,277, 1,692 and 1,659 s for load_step, with 1,359 to 1,449 s in the 8 samples. The CI run of 8cd2076 (third cut) had taken 469 s (slow_hot) to 638 s (fast_cold) for convert without the model, 1,109 to 1,581 s for light_load and 1,330 to 1,823 s for load_step at the corners; its per-corner figures for slow_cold are not recorded. At 10 mA the damper's share is the whole of the gain, about 35% of each light_load run; at 100 mA and in load_step, which spends most of its 16 us above 40 mA, the three changes together moved the CPU by less than the spread between runs.
+
+Efficiency at the rated lengths
+   With the power PMOS at 18 mm and 0.5 um and the NMOS at 8 mm and 0.6 um, sized for 0.33 and 0.24 Ohm at tt (0.32 and 0.22 Ohm before), the gates and drivers take 94 pF of effective gate capacitance against 53 pF (deadtime bench at tt, schematic), about 1.8 mW more at 4 MHz and 3.3 V. convert at tt read 91.08% with the rated lengths alone and 91.32% with the prompt NMOS turn-on as well, against 92.54% before; the efficiency sweep at tt (``make efficiency``, 2026-12-24) gave 64.10% at 10 mA against 70.91%. Shorter switches were not tried, because the on-resistance budget sets their widths and the gate charge goes with width times length.

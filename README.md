@@ -133,7 +133,7 @@ The model bench fits the compensator's AC run at each corner and computes the av
 
 The 125 mA margin equals the 100 mA one to the first decimal, because the stage has a current-source load. The noise is an estimate from the compensator's .noise carried through the loop, since ngspice has no periodic noise analysis. The rppd resistors give 1.0 to 1.3% of the compensator's noise power. The Bode plot and the frequency against temperature are in the datasheet.
 
-The efficiency sweep at tt (`make efficiency`, extracted core, 2026-12-24, present compensator) gave 70.91, 84.95, 88.92, 91.69, 92.54 and 92.73% at 10, 25, 40, 70, 100 and 125 mA, with Vout between 1.1995 and 1.2010 V.
+The efficiency sweep at tt (`make efficiency`, extracted core, 2026-12-24, switching stage at rated lengths with ring_damper) gave 64.10, 80.64, 85.96, 89.90, 91.32 and 91.74% at 10, 25, 40, 70, 100 and 125 mA, with Vout between 1.1991 and 1.2020 V. The same sweep with the switches and drivers at minimum length had given 70.91, 84.95, 88.92, 91.69, 92.54 and 92.73%. The rated lengths cost 1.2 points at 100 mA and 6.8 points at 10 mA, where the larger gates' drive (94 pF against 53 pF at tt on the deadtime bench, 1.8 mW more at 4 MHz) weighs most against 12 mW out.
 
 ### Load release
 
@@ -141,7 +141,7 @@ The 125 to 40 mA release (`make release`, extracted core, made with the earlier 
 
 ### Crossings
 
-`make crossings` runs each block bench once at ff_hot_low (ff, 3.0 V, 105 C), ss_bcs_hot (ss with best-case passives, 3.0 V, 105 C) and ff_wcs_cold (ff with worst-case passives, 3.6 V, -40 C). Runs of 2026-12-23; the misses are listed in signoff/pending.
+`make crossings` runs each block bench once at ff_hot_low (ff, 3.0 V, 105 C), ss_bcs_hot (ss with best-case passives, 3.0 V, 105 C) and ff_wcs_cold (ff with worst-case passives, 3.6 V, -40 C). Runs of 2026-12-23, except the dead-time, zcd and ring_damper rows, which were run again on 2026-12-24 with the switching stage at rated lengths (`signoff sim runs/extra.toml zcd deadtime ring_damper`, schematic); the misses are listed in signoff/pending.
 
 | Figure | ff_hot_low | ss_bcs_hot | ff_wcs_cold |
 |---|---|---|---|
@@ -152,10 +152,12 @@ The 125 to 40 mA release (`make release`, extracted core, made with the earlier 
 | por release on the 100 us ramp (V) | 2.677 (missed) | never released (missed) | 2.608 (missed) |
 | pwm_comp delay, 0.55 / 0.9 V (ns) | 6.19 / 6.36 | 5.34 / 6.12 | 8.87 / 8.85 |
 | Minimum on-time (ns) | 13.3 | 11.4 | 14.3 |
-| Dead time, rise / fall (ns) | 2.06 / 2.32 | 2.42 / 2.77 | 1.26 / 1.43 |
-| Gate edges, PMOS / NMOS (ns) | 0.88 / 0.72 | 1.08 / 0.91 | 0.63 / 0.51 |
-| zcd trip (mA) | 16.98 | 22.48 (missed) | 14.43 (missed) |
-| zcd turn-off (ns) | 8.17 | 7.06 | 9.52 |
+| Dead time, rise / fall (ns) | 2.45 / 1.68 | 2.88 / 1.87 | 1.44 / 1.25 |
+| sw below -0.5 V after the PMOS turn-off (ns) | 1.07 | 1.28 | 0.68 |
+| Gate edges, PMOS / NMOS (ns) | 0.90 / 0.79 | 1.03 / 0.92 | 0.63 / 0.56 |
+| zcd trip (mA) | 17.13 | 22.68 (missed) | 14.42 (missed) |
+| zcd turn-off (ns) | 9.40 | 8.47 | 10.26 |
+| sw ring 30 ns after the turn-off, ring_damper bench (V) | 0.023 | 0.036 | 0.022 |
 | ota_fc gain (dB) | 80.6 | 80.8 | 81.8 |
 | ota_fc swing low (V) | 0.375 | 0.425 (missed) | 0.25 |
 | droop trip (mV) / current (uA) | 7.33 / 0.19 | 7.20 / 0.24 | 8.95 / 0.09 |
