@@ -25,6 +25,8 @@ rservo vcb vcs 1meg
 cservo vcs 0 1
 * pwm_comp's input pair and the wire on vc
 cvc vc 0 100f
+* droop's current into the integrating capacitor, into boost and out of sum
+idroop sum boost dc 0 ac 0
 
 * ota_fc alone: open-loop gain with its output at vcset, and Gm with the output held
 xota avin 0 inp inn out ibota ota_fc
@@ -53,6 +55,14 @@ print fb_v inn_v vref_v vc_v
 ac dec 40 10 10meg
 wrdata compensator_ac.txt v(vc)
 destroy
+
+* vc over a current into the integrating capacitor, fb held
+alter vfb ac = 0
+alter idroop ac = 1
+ac dec 40 10 10meg
+wrdata injection_ac.txt v(vc)
+destroy
+alter idroop ac = 0
 
 * ota_fc open-loop gain and transconductance at 1 Hz
 alter vfb ac = 0

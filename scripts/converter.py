@@ -87,12 +87,12 @@ DISCHARGED = {"vout": "0", "fb": "0", "xdut.xcomp.n3": "0", "xdut.sum": "0", "xd
 CORE = re.compile(r"xdut\.xcore\..*")
 
 BENCHES = {
-    "convert": {"load": [(0, 0.1)], "stop": 5.5e-6},
-    "load_step": {"load": [(0, 0.04), (4.5e-6, 0.04), (4.6e-6, 0.125)], "stop": 16e-6, "step": 4.5e-6},
-    "light_load": {"load": [(0, 0.01)], "stop": 5.5e-6},
+    "convert": {"load": [(0, 0.1)], "stop": 4.5e-6},
+    "load_step": {"load": [(0, 0.04), (3.5e-6, 0.04), (3.6e-6, 0.125)], "stop": 9.5e-6, "step": 3.5e-6},
+    "light_load": {"load": [(0, 0.01)], "stop": 4e-6},
     # outside CI (runs/extra.toml): the release from 125 to 40 mA, and the power-up from a discharged
     # output just after power-good, with vref ramped from 0.2 V by the host or present from the start
-    "release": {"load": [(0, 0.125), (4.5e-6, 0.125), (4.6e-6, 0.04)], "stop": 18e-6, "step": 4.5e-6},
+    "release": {"load": [(0, 0.125), (3.5e-6, 0.125), (3.6e-6, 0.04)], "stop": 15.5e-6, "step": 3.5e-6},
     "powerup": {"load": [(0, 0)], "stop": 35e-6, "discharged": True, "rload": 120, "vref": VREF_RAMP},
     "powerup_static": {"load": [(0, 0)], "stop": 12e-6, "discharged": True, "rload": 120},
 }
@@ -119,9 +119,14 @@ FALL_SPAN = 10e-9
 # the DCM ring is read from this long after the zcd's NMOS turn-off
 RING_DELAY = 30e-9
 
-SETTLE_WINDOW = 2e-6
+# A run counts as settled when the cycle-averaged Vout moved less than SETTLE_VOUT and vc less than
+# SETTLE_VC over the last SETTLE_SPAN, each average taken over SETTLE_CYCLES whole cycles (the raw ripple
+# at 125 mA is 3.5 to 4.5 mV). Figures are averaged over the whole cycles of MEASURE_WINDOW.
+SETTLE_SPAN = 2e-6
+SETTLE_CYCLES = 2
 SETTLE_VOUT = 2e-3
 SETTLE_VC = 10e-3
+MEASURE_WINDOW = 2e-6
 
 # The damper's current is its rppd's body current, from mid to sw
 DAMPER_CURRENT = "@n.xdut.xdamp.xrd.nr1[ibody]"
@@ -445,10 +450,25 @@ def secant_control(first, second, load):
     return vc1 + (math.sqrt(load) - root1) * (vc2 - vc1) / (root2 - root1)
 
 
-def settle_check(time, waves, stop):
-    vout = measure.settling(time, waves["v(vout)"], stop, SETTLE_WINDOW)
-    vc = measure.settling(time, waves["v(xdut.vc)"], stop, SETTLE_WINDOW)
-    return vout, vc
+def settle_change(time, value, at, edges=None):
+    """Change of the cycle-averaged value over SETTLE_SPAN up to at.
+
+    The mean over the last SETTLE_CYCLES whole cycles before at (edges, where the cycles start), less the
+    same mean SETTLE_SPAN earlier. Without edges, as for the averaged model, the means are taken over
+    SETTLE_CYCLES periods of TARGET_HZ.
+    """
+    def mean(end):
+        if edges is None:
+            return measure.average(time, value, end - SETTLE_CYCLES / TARGET_HZ, end)
+        inside = edges[edges <= end]
+        if len(inside) < SETTLE_CYCLES + 1 or inside[-SETTLE_CYCLES - 1] < time[0]:
+            raise BenchError(f"fewer than {SETTLE_CYCLES} whole cycles before {end:g} s to average")
+        return measure.average(time, value, inside[-SETTLE_CYCLES - 1], inside[-1])
+    return mean(at) - mean(at - SETTLE_SPAN)
+
+
+def settle_check(time, waves, stop, edges):
+    return settle_change(time, waves["v(vout)"], stop, edges), settle_change(time, waves["v(xdut.vc)"], stop, edges)
 
 
 def stress(waves, start, end):
@@ -503,6 +523,23 @@ def edge_figures(waves, start, end, vdd):
     return found
 
 
+def dcm_share(waves, start, end, vdd):
+    """Share of the PMOS turn-ons between start and end that the NMOS let go of more than FALL_SPAN before,
+    because the zcd turned it off; in CCM it turns off only at the clock, a dead time ahead of the PMOS."""
+    time = waves["time"]
+    ons = measure.crossings(time, waves["v(xdut.gp)"], vdd / 2, "fall")
+    offs = measure.crossings(time, waves["v(xdut.gn)"], vdd / 2, "fall")
+    ons = ons[(ons >= start) & (ons <= end)]
+    gaps = []
+    for edge in ons:
+        before = offs[offs < edge]
+        if len(before):
+            gaps.append(edge - before[-1] > FALL_SPAN)
+    if not gaps:
+        raise BenchError(f"no PMOS turn-on after an NMOS turn-off between {start:g} and {end:g} s")
+    return sum(gaps) / len(gaps)
+
+
 def ring_figures(waves, start, end, vdd, fsw):
     """Peak of sw about Vout from RING_DELAY after each NMOS turn-off to the next clock, and the damper's
     loss in its switch and resistor (its gate drive is part of the controller's supply current)."""
@@ -521,25 +558,26 @@ def figures(name, waves, vdd):
     stop = bench["stop"]
     found = {}
 
+    # cycles start where the PMOS gate falls; sw rings through mid-supply in DCM
+    gate = waves["v(xdut.gp)"]
+    edges = measure.crossings(time, gate, vdd / 2, "fall")
+
     def settled(at):
-        vout, vc = settle_check(time, waves, at)
+        vout, vc = settle_check(time, waves, at, edges)
         found.setdefault("settle_vout_mv", []).append(vout * 1e3)
         found.setdefault("settle_vc_mv", []).append(vc * 1e3)
         if abs(vout) > SETTLE_VOUT or abs(vc) > SETTLE_VC:
             raise BenchError(f"not settled before {at * 1e6:g} us: Vout moved {vout * 1e3:.2f} mV and vc {vc * 1e3:.1f} mV"
-                             f" in {SETTLE_WINDOW * 1e6:g} us")
-
-    # cycles start where the PMOS gate falls; sw rings through mid-supply in DCM
-    gate = waves["v(xdut.gp)"]
+                             f" in {SETTLE_SPAN * 1e6:g} us")
 
     def cycles(first, last):
         return measure.whole_cycles(time, gate, vdd / 2, first, last, "fall")
 
     if name == "convert" or name == "light_load":
         settled(stop)
-        start, end = cycles(stop - SETTLE_WINDOW, stop)
+        start, end = cycles(stop - MEASURE_WINDOW, stop)
         found["vout_v"] = measure.average(time, waves["v(vout)"], start, end)
-        found["fsw_mhz"] = measure.frequency(time, gate, vdd / 2, "fall", stop - SETTLE_WINDOW) / 1e6
+        found["fsw_mhz"] = measure.frequency(time, gate, vdd / 2, "fall", stop - MEASURE_WINDOW) / 1e6
         found["vc_v"] = measure.average(time, waves["v(xdut.vc)"], start, end)
         if name == "convert":
             inputs = [(waves["v(pvin)"], waves["i(vipv)"]), (waves["v(avin)"], waves["i(via)"])]
@@ -555,19 +593,22 @@ def figures(name, waves, vdd):
             window = (time >= start) & (time <= end)
             found["reverse_ma"] = measure.reverse_peak(waves["i(vil)"][window]) * 1e3
             found |= ring_figures(waves, start, end, vdd, found["fsw_mhz"] * 1e6)
+        found["dcm_cycles_pct"] = dcm_share(waves, start, end, vdd) * 100
         found |= stress(waves, start, end) | edge_figures(waves, start, end, vdd)
     elif name in ("load_step", "release"):
         step = bench["step"]
         first, last = ("40ma", "125ma") if name == "load_step" else ("125ma", "40ma")
         kind = "step" if name == "load_step" else "release"
         settled(step)
-        start, end = cycles(step - SETTLE_WINDOW, step)
+        start, end = cycles(step - MEASURE_WINDOW, step)
         before = measure.average(time, waves["v(vout)"], start, end)
         found[f"vout_{first}_v"] = before
         settled(stop)
-        start, end = cycles(stop - SETTLE_WINDOW, stop)
+        start, end = cycles(stop - MEASURE_WINDOW, stop)
         after = measure.average(time, waves["v(vout)"], start, end)
         found[f"vout_{last}_v"] = after
+        found[f"{kind}_settle_mv"] = abs(found["settle_vout_mv"][-1])
+        found[f"{kind}_settle_at_us"] = (stop - step) * 1e6
         found[f"{kind}_dev_mv"] = measure.deviation(time, waves["v(vout)"], step, stop, before) * 1e3
         found[f"{kind}_recovery_us"] = measure.recovery(time, waves["v(vout)"], step, after, BAND * after) * 1e6
         if name == "release":
@@ -577,17 +618,17 @@ def figures(name, waves, vdd):
         found["il_peak_a"] = float(np.max(waves["i(vil)"]))
         if name == "powerup":
             settled(stop)
-            start, end = cycles(stop - SETTLE_WINDOW, stop)
+            start, end = cycles(stop - MEASURE_WINDOW, stop)
             found["vout_v"] = measure.average(time, waves["v(vout)"], start, end)
         found |= stress(waves, time[0], time[-1])
     return found
 
 
-def run(name, env, load=None, trim=None):
+def run(name, env, load=None, trim=None, since=None):
     """Trim search, start and one converter run; returns its figures, the run's own figures first.
 
-    load, in amperes, replaces the bench's load from the start (the efficiency sweep outside CI), and trim
-    is a trim search already made on this corner.
+    load, in amperes, replaces the bench's load from the start (the efficiency sweep outside CI), trim
+    is a trim search already made on this corner, and since the os.times() from which the CPU is counted.
     """
     if name not in BENCHES:
         raise BenchError(f"no converter bench {name!r}: one of {', '.join(BENCHES)}")
@@ -597,7 +638,7 @@ def run(name, env, load=None, trim=None):
             raise BenchError(f"{name} takes no load of {load!r} A: a steady bench and 0 to 0.2 A")
         # every step below reads the bench from BENCHES, and this process runs one bench only
         bench = BENCHES[name] = bench | {"load": [(0, load)]}
-    before = os.times()
+    before = since or os.times()
     code, fsw, ramp = trim or trim_search(env)
     held = operating_point(env, name, code, ramp)
     if bench.get("discharged"):
@@ -623,17 +664,19 @@ def report(found):
 
 
 def checked_convert(env):
-    """The model at the corner, then the convert run from the same trim search, and the model's Vout error."""
+    """The model's block runs at the corner, then the convert run from the same trim search, then the model's loop
+    in the mode that the run shows at 100 mA, and the model's Vout error."""
     sys.path.insert(0, str(ROOT))
     from scripts import model_bench
 
     before = os.times()
     trim = trim_search(env)
-    model = model_bench.model(env, trim)
-    found = run("convert", env, trim=trim)
-    after = os.times()
-    found["cpu_seconds"] = after.children_user + after.children_system - before.children_user - before.children_system
+    parts = model_bench.blocks(env, trim)
+    found = run("convert", env, trim=trim, since=before)
+    dcm = found["dcm_cycles_pct"] > 50
+    model = model_bench.loop_figures(env, parts, {BENCHES["convert"]["load"][0][1]: dcm})
     return found | {"model_vout_v": model["vout_v"], "model_error_mv": abs(model["vout_v"] - found["vout_v"]) * 1e3,
+                    "model_dcm_100ma": model["dcm_100ma"],
                     "model_phase_margin_100ma_deg": model["phase_margin_100ma_deg"]}
 
 

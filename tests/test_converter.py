@@ -241,8 +241,8 @@ def step_waves(stop, step, before, after, kick, tau=0.4e-6):
 
 
 def test_release_figures_name_the_loads_in_their_order():
-    stop = converter.BENCHES["release"]["stop"]
-    found = converter.figures("release", step_waves(stop, 4.5e-6, 1.200, 1.204, 0.020), 3.3)
+    stop, step = converter.BENCHES["release"]["stop"], converter.BENCHES["release"]["step"]
+    found = converter.figures("release", step_waves(stop, step, 1.200, 1.204, 0.020), 3.3)
     assert found["vout_125ma_v"] == pytest.approx(1.200, abs=1e-4)
     assert found["vout_40ma_v"] == pytest.approx(1.204, abs=1e-4)
     assert found["release_dev_mv"] == pytest.approx(20, abs=0.2)
@@ -253,16 +253,16 @@ def test_release_figures_name_the_loads_in_their_order():
 
 
 def test_load_step_figures_take_the_dip():
-    stop = converter.BENCHES["load_step"]["stop"]
-    found = converter.figures("load_step", step_waves(stop, 4.5e-6, 1.201, 1.199, -0.030), 3.3)
+    stop, step = converter.BENCHES["load_step"]["stop"], converter.BENCHES["load_step"]["step"]
+    found = converter.figures("load_step", step_waves(stop, step, 1.201, 1.199, -0.030), 3.3)
     assert found["vout_40ma_v"] == pytest.approx(1.201, abs=1e-4)
     assert found["vout_125ma_v"] == pytest.approx(1.199, abs=1e-4)
     assert found["step_dev_mv"] == pytest.approx(30, abs=0.2)
 
 
 def test_release_still_moving_at_the_end_fails():
-    stop = converter.BENCHES["release"]["stop"]
-    waves = step_waves(stop, 4.5e-6, 1.200, 1.204, 0.060, tau=8e-6)
+    stop, step = converter.BENCHES["release"]["stop"], converter.BENCHES["release"]["step"]
+    waves = step_waves(stop, step, 1.200, 1.204, 0.060, tau=8e-6)
     with pytest.raises(converter.BenchError, match=f"not settled before {stop * 1e6:g} us"):
         converter.figures("release", waves, 3.3)
 
@@ -335,3 +335,45 @@ def test_edge_figures_take_the_undershoot_and_the_point_shares():
     assert found["points_nmos_pct"] == pytest.approx(54.8, abs=0.5)
     assert found["points_falling_pct"] == pytest.approx(1.2, abs=0.2)
     assert found["points_per_us"] == pytest.approx(20000, rel=1e-3)
+
+
+def test_settle_change_over_two_microseconds_of_cycle_averages():
+    # Vout rising at 1 mV/us under a 4 mV ripple that whole cycles cancel
+    period = 250e-9
+    time = np.arange(0, 6e-6, 1e-9)
+    ripple = 2e-3 * np.sin(2 * np.pi * time / period)
+    edges = np.arange(0, 6e-6, period)
+    change = converter.settle_change(time, 1.2 + 1e3 * time + ripple, 5e-6, edges)
+    assert change == pytest.approx(2e-3, rel=0.01)
+    falling = converter.settle_change(time, 1.2 - 1e3 * time + ripple, 5e-6, edges)
+    assert falling == pytest.approx(-2e-3, rel=0.01)
+    # without edges, as for the model: two periods at 4 MHz
+    assert converter.settle_change(time, 1.2 + time * 1.0, 5e-6) == pytest.approx(2e-6, rel=1e-3)
+
+
+def test_settle_change_needs_whole_cycles_in_the_record():
+    time = np.arange(0, 3e-6, 1e-9)
+    with pytest.raises(converter.BenchError, match="whole cycles"):
+        converter.settle_change(time, 0 * time, 2.2e-6, np.array([0.1e-6, 2.1e-6]))
+
+
+def mode_waves(gap):
+    """4 MHz gate pulses with the NMOS gate falling gap ahead of each PMOS turn-on."""
+    time = np.arange(0, 2e-6, 0.5e-9)
+    phase = np.mod(time, 250e-9)
+    gp = np.where(phase < 100e-9, 0.0, 3.3)
+    gn = np.where((phase > 102e-9) & (phase < 250e-9 - gap), 3.3, 0.0)
+    return {"time": time, "v(xdut.gp)": gp, "v(xdut.gn)": gn}
+
+
+@pytest.mark.parametrize("gaps, expected", [((2e-9, 40e-9), (0.0, 1.0)), ((40e-9, 2e-9), (1.0, 0.0))])
+def test_dcm_share_tells_the_zcd_turn_off_from_the_dead_time(gaps, expected):
+    for gap, share in zip(gaps, expected):
+        assert converter.dcm_share(mode_waves(gap), 0.3e-6, 1.9e-6, 3.3) == share
+
+
+def test_dcm_share_without_a_turn_on_fails():
+    waves = mode_waves(2e-9)
+    waves["v(xdut.gp)"] = 3.3 + 0 * waves["time"]
+    with pytest.raises(converter.BenchError, match="no PMOS turn-on"):
+        converter.dcm_share(waves, 0.3e-6, 1.9e-6, 3.3)

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from model import loop
+from model import loop, transient
 from model.fit import fit_error, fit_rational
 from scripts import model_bench
 from scripts.converter import BenchError
@@ -181,3 +181,71 @@ def test_rppd_share_adds_powers():
 def test_unknown_model_bench_fails():
     with pytest.raises(BenchError, match="no model bench"):
         model_bench.main("nobench")
+
+
+# averaged converter in time
+
+STAGE = transient.Stage(vin=3.3, inductance=1e-6, dcr=0.05, capacitance=2.2e-6, esr=0.01, r_pmos=0.33, r_nmos=0.24,
+                        fsw=4e6)
+
+
+def test_state_space_of_a_first_order_response():
+    a, b, c = transient.state_space(5.0, [], [2 * np.pi * 1e3])
+    # DC gain -c A^-1 b and the pole at -A
+    assert float(-c @ np.linalg.solve(a, b)) == pytest.approx(5.0)
+    assert np.linalg.eigvals(a)[0].real == pytest.approx(-2 * np.pi * 1e3)
+
+
+def test_state_space_needs_more_poles_than_zeros():
+    with pytest.raises(loop.ModelError, match="strictly proper"):
+        transient.state_space(1.0, [1e3], [1e4])
+
+
+def test_steady_duty_in_ccm_and_dcm():
+    # CCM: the duty with the conduction losses
+    duty = transient.steady_duty(STAGE, 0.125, 1.2)
+    assert duty == pytest.approx((1.2 + 0.125 * (0.05 + 0.24)) / (3.3 - 0.125 * (0.33 - 0.24)), rel=1e-6)
+    # DCM without losses: the square-root law
+    lossless = transient.Stage(3.3, 1e-6, 0.0, 2.2e-6, 0.0, 0.0, 0.0, 4e6)
+    assert transient.steady_duty(lossless, 0.01, 1.2) == pytest.approx(loop.dcm_duty(3.3, 1.2, 0.01, 1e-6, 4e6), rel=1e-6)
+    assert not transient.inductor_voltage(STAGE, duty, 0.125, 1.2)[1]
+    assert transient.inductor_voltage(lossless, 0.1, 0.01, 1.2)[1]
+
+
+def test_steady_duty_beyond_the_supply_fails():
+    with pytest.raises(loop.ModelError, match="no duty"):
+        transient.steady_duty(STAGE, 0.1, 3.4)
+
+
+def averaged(first, last, droop=None):
+    """The averaged converter under a type-III network (integrator 116 kHz, zeros 55 and 200 kHz, poles at
+    2.5 MHz), through a load change at 5 us."""
+    modulator = transient.Modulator(0.6, 1.55, 17e-9)
+    khz = 2e3 * np.pi
+    compensator = transient.state_space(-6900.0, [55 * khz, 200 * khz], [116 * khz / 6900, 2500 * khz, 2500 * khz])
+    injection = transient.state_space(1e9, [], [2 * np.pi * 20])
+    droop = droop or transient.Droop(current=0.0, step=4.5e-3, copy_time=3e-6, gate=1.182)
+    load = transient.ramp_load([(0, first), (5e-6, first), (5.1e-6, last)])
+    return transient.simulate(STAGE, modulator, compensator, injection, droop, load, 20e-6, 1.2, step=4e-9)
+
+
+def test_averaged_converter_holds_its_start_and_dips_on_a_step():
+    run = averaged(0.04, 0.125)
+    before = run["time"] < 5e-6
+    assert np.ptp(run["vout"][before]) < 1e-5
+    assert run["dcm"][before].all() and not run["dcm"][-1]
+    # a step dips, the integrator brings Vout back and the inductor carries the new load
+    assert run["vout"].min() < 1.19
+    assert run["vout"][-1] == pytest.approx(1.2, abs=2e-3)
+    assert run["il"][-1] == pytest.approx(0.125, rel=0.02)
+
+
+def test_averaged_release_overshoots_and_droop_charge_lowers_it():
+    plain = averaged(0.125, 0.04)
+    assert plain["vout"].max() > 1.205
+    # a current taken out of the integrator above the copy cuts the peak
+    counter = transient.Droop(current=0.0, step=4.5e-3, copy_time=3e-6, gate=1.182, release_current=0.5e-6,
+                              release_step=4.5e-3, release_gate=1.205)
+    damped = averaged(0.125, 0.04, counter)
+    assert damped["vout"].max() < plain["vout"].max() - 1e-3
+    assert damped["droop_ua"].min() == pytest.approx(-0.5)
