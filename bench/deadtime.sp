@@ -64,7 +64,8 @@ il swl 0 pulse(25m 220m 23n 90n 159n 1n 250n)
 * current then kept the zcd tripped for the whole run (slow_cold).
 .ic v(xzcl.q)=0 v(xzcl.qb)={vdd}
 
-.tran 0.01n 770n 0 0.05n
+* The step limit only acts between the edges, which the truncation error control resolves.
+.tran 0.01n 770n 0 0.2n
 
 .control
 run
