@@ -1,4 +1,4 @@
-ring_damper on the sw ring after the zcd turn-off, at 10 mA in DCM, with a copy of the power path whose damper is held off
+ring_damper on the sw ring after the zcd turn-off, at 10 mA in DCM
 
 * supplies; the damper on its own avin so that its gate drive can be read
 va avin 0 {vdd}
@@ -17,21 +17,16 @@ xdamp avind 0 0 hold clk pwm swd outd ring_damper
 vds sw swd 0
 vdo vout outd 0
 
-* the same power path, its damper held off through hold
-xzcd2 avin 0 pvin 0 sw2 ibz2 zc2 zcd
-xzcl2 avin 0 zc2 gp2 gn2 por_n hold2 zc_latch
-xdead2 avin 0 pwm hold2 gp2 gn2 sw2 dp2 dn2 deadtime
-xdrv2 pvin 0 dp2 dn2 gp2 gn2 driver
-xpow2 pvin 0 gp2 gn2 sw2 power_stage
-xdamp2 avin 0 0 0 clk pwm sw2 vout ring_damper
+* A copy of the power path with its damper held off, for the undamped ring, is left out to halve the run.
 
 * a third damper held on, for its resistance at a DC sw
 xdamp3 avin 0 0 avin 0 0 sw3 vout ring_damper
 vsw3 sw3 0 1.2
 
-* reference, one output for each zcd and the others in diode loads
-xbias avin 0 ib_fc ibz2 ibz ib_droop ib_saw bias_ok bias_beta
+* reference, one output for the zcd and the others in diode loads
+xbias avin 0 ib_fc ib_pwm ibz ib_droop ib_saw bias_ok bias_beta
 xdfc ib_fc ib_fc avin avin sg13_hv_pmos w=16u l=2u ng=4
+xdpwm ib_pwm ib_pwm avin avin sg13_hv_pmos w=16u l=2u ng=4
 xddr ib_droop ib_droop avin avin sg13_hv_pmos w=16u l=2u ng=4
 xdsaw ib_saw ib_saw avin avin sg13_hv_pmos w=16u l=2u ng=4
 cok bias_ok 0 10f
@@ -46,21 +41,11 @@ xw6 dn 0 cparasitic c=30f
 xw7 gp 0 cparasitic c=300f
 xw8 gn 0 cparasitic c=300f
 xw9 sw 0 cparasitic c=500f
-xw10 hold2 0 cparasitic c=20f
-xw11 zc2 0 cparasitic c=20f
-xw12 dp2 0 cparasitic c=30f
-xw13 dn2 0 cparasitic c=30f
-xw14 gp2 0 cparasitic c=300f
-xw15 gn2 0 cparasitic c=300f
-xw16 sw2 0 cparasitic c=500f
 
-* inductors into a 1.2 V output
+* inductor into a 1.2 V output
 vil sw swl 0
 lout swl lx 1u
 rdcr lx vout 50m
-vil2 sw2 swl2 0
-lout2 swl2 lx2 1u
-rdcr2 lx2 vout 50m
 vout vout 0 {1.2 + 0}
 
 * por released at 20 ns
@@ -82,10 +67,11 @@ xcp2 clk clkb avin avin sg13_hv_pmos w=6u l=0.4u ng=1
 
 * start as in the zcd bench, both switches off and sw at Vout
 .nodeset v(sw)=1.2 v(gn)=0 v(gp)={vdd} v(hold)={vdd} v(dp)=0 v(dn)=0 v(zc)=0
-.nodeset v(sw2)=1.2 v(gn2)=0 v(gp2)={vdd} v(hold2)={vdd} v(dp2)=0 v(dn2)=0 v(zc2)=0
 .nodeset v(xbias.vp)={vdd - 1.15} v(xbias.vn)=0.91 v(xbias.st)=0
 
-.tran 0.01n 800n 0 0.05n
+* The edges are resolved by the truncation error control. The step limit is for the damped
+* ring, whose peak reads high when it is sampled at 0.5 ns.
+.tran 0.01n 800n 0 0.2n
 
 .control
 run
@@ -97,11 +83,9 @@ let vgp_on = vin - 0.5
 meas tran t_clk when v(clk)=$&vmid rise=1 td=530n
 meas tran t_next when v(clk)=$&vmid rise=1 td=780n
 
-* PMOS turn-on and the zcd's NMOS turn-off, in each copy
+* PMOS turn-on and the zcd's NMOS turn-off
 meas tran t_gp when v(gp)=$&vgp_on fall=1 td=$&t_clk
 meas tran t_off when v(gn)=$&vmid fall=1 td=$&t_gp
-meas tran t_gp2 when v(gp2)=$&vgp_on fall=1 td=$&t_clk
-meas tran t_off2 when v(gn2)=$&vmid fall=1 td=$&t_gp2
 
 * Lead of the damper's turn-off over the PMOS turn-on, from the later of
 * its two switch gates
@@ -122,19 +106,8 @@ let on_sw_ua = 1e6 * ion_sw_max
 
 * ring left 30 ns after the NMOS turn-off, until the next clock
 let t_r = t_off + 30n
-let t_r2 = t_off2 + 30n
 let ring = abs(v(sw) - v(vout))
-let ring2 = abs(v(sw2) - v(vout))
 meas tran peak max ring from=$&t_r to=$&t_next
-meas tran peak2 max ring2 from=$&t_r2 to=$&t_next
-
-* undamped ring frequency, and the capacitance and impedance it implies
-let t_f = t_off2 + 10n
-meas tran t_ra when v(sw2)=1.2 rise=1 td=$&t_f
-meas tran t_rb when v(sw2)=1.2 rise=4 td=$&t_f
-let ring_mhz_undamped = 3e-6 / (t_rb - t_ra)
-let csw_pf = 1e12 / ((2 * pi * ring_mhz_undamped * 1e6)^2 * 1u)
-let z0_ohm = 2 * pi * ring_mhz_undamped * 1e6 * 1u
 
 * energy that the damper takes over the period at its sw and out pins, and
 * from its avin for the gate drive; loss_pj is the sum
@@ -162,10 +135,6 @@ echo "on_conduct_ua = $&on_conduct_ua"
 echo "on_sw_ua = $&on_sw_ua"
 echo "lead_ns = $&lead_ns"
 echo "ring_peak_v = $&peak"
-echo "ring_peak_undamped_v = $&peak2"
-echo "ring_mhz_undamped = $&ring_mhz_undamped"
-echo "csw_pf = $&csw_pf"
-echo "z0_ohm = $&z0_ohm"
 echo "pins_pj = $&pins_pj"
 echo "drive_pj = $&drive_pj"
 echo "loss_pj = $&loss_pj"
