@@ -26,10 +26,13 @@ cpor por_n 0 20f
 
 .control
 
+* The step limits only act before the clock starts. Once the sawtooth runs, its edges set
+* the step.
+
 * fast ramp, 1 us
 alterparam tramp=1u
 reset
-tran 2n 8u
+tran 2n 8u 0 10n
 let half = v(avin)/2
 let tpor = -1
 meas tran ifc find i(vfc) at=7.9u
@@ -61,7 +64,11 @@ set start_fast = "$&istart"
 alterparam tramp=100u
 alterparam tdip=106u
 reset
-tran 5n 152u
+
+* The run ends once por_n is back up after the dip, a few ns after the last crossing that is
+* measured. Where por_n never rises again, it runs to 152 us.
+stop when time > 135u when v(por_n) > 2.5
+tran 5n 152u 0 25n
 let half = v(avin)/2
 let tpor = -1
 let vrel = -1
