@@ -31,9 +31,9 @@ cclk clk 0 20f
 
 .control
 * Six periods after 2.5 us, which still fit at the slowest code of the slow corners: code 0
-* at slow_hot ends them near 4.9 us. The step is held to 1 ns, fine enough for the 7 ns
-* reset pulse, where TSTEP alone had set it to 0.1 ns.
-tran 1n 5.5u 0 1n
+* at slow_hot ends them near 4.9 us. The reset is resolved by the truncation error control,
+* so the step limit only keeps ten steps on each ramp.
+tran 1n 5.5u 0 25n
 meas tran t1 when v(clk)=1.5 rise=1 td=2.5u
 meas tran t2 when v(clk)=1.5 rise=7 td=2.5u
 let fsw_mhz = 6/(t2 - t1)/1e6
