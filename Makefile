@@ -64,7 +64,7 @@ layout_png: layout
 JOBS ?= 4
 CORNERS := tt,slow_hot,slow_cold,fast_cold
 CROSSINGS := ff_hot_low,ss_bcs_hot,ff_wcs_cold
-BLOCK_BENCHES := startup gm_drift sawtooth ota_fc_ac droop_trip pwm_comp zcd deadtime ring_damper
+BLOCK_BENCHES := startup gm_drift sawtooth ota_fc_ac droop_trip overshoot_trip pwm_comp zcd deadtime ring_damper
 
 release: extracted
 	signoff sim runs/extra.toml release --corner $(CORNERS) -j $(JOBS) --out build/release

@@ -5,9 +5,10 @@
 xcore avin agnd vref ftrim0 ftrim1 ftrim2 ramp clk ib_fc ib_pwm ib_zcd ib_droop bias_ok core
 xpor avin agnd bias_ok clk por_n por
 
-* error amplifier and droop
+* error amplifier, with droop and overshoot acting on its integrator
 xcomp avin agnd fb vref vc ib_fc por_n boost sum compensator
 xdroop avin agnd fb vref boost sum ib_droop droop
+xover avin agnd fb vref boost sum ib_droop overshoot
 
 * modulator and latches
 xpwm avin agnd ramp vc rst ib_pwm pwm_comp
