@@ -72,14 +72,15 @@ xmsb seln actn agnd agnd sg13_hv_nmos w=1u l=0.5u ng=1
 xrg seln vgn agnd rppd w=1u l=778u b=0
 xcg vgn agnd cap_cmim w=12.9u l=12.9u
 
-* switched sinks and output mirror, 0.15 uA through the integrator capacitor
+* switched sinks and output mirror, 0.31 uA through the integrator capacitor
 * The current enters its top plate (boost) and leaves its bottom plate (sum) in equal parts, so it
-* charges the capacitor at 0.04 V/us without passing the zero resistor, which would kick vc by
-* 0.35 V per uA. The two sinks are long and equal, so their mismatch stays a few percent. More
-* current overshoots: with 2.5 uA Vout rose 80 mV above its setting after a 40 to 125 mA step, and
-* with 0.3 uA it rose 12 mV and took 8 us to come back within 2 mV.
-xmsk vpo vgn agnd agnd sg13_hv_nmos w=0.5u l=32u ng=1
-xmsk2 sum vgn agnd agnd sg13_hv_nmos w=0.5u l=32u ng=1
+* charges the capacitor at 0.08 V/us without passing the zero resistor, which would kick vc by
+* 0.35 V per uA. The two sinks are long and equal, so their mismatch stays a few percent. The current
+* trades the slow tail after a 40 to 125 mA step against the overshoot: 0.15 uA left Vout rising
+* 8.7 mV in the 2 us up to 6 us after the step at tt, 0.31 uA 3.2 mV and 0.63 uA fell 27 mV after a
+* 19 mV overshoot (load_step at tt, design notes, settling after a load step).
+xmsk vpo vgn agnd agnd sg13_hv_nmos w=1u l=32u ng=1
+xmsk2 sum vgn agnd agnd sg13_hv_nmos w=1u l=32u ng=1
 xmpd vpo vpo avin avin sg13_hv_pmos w=2u l=2u ng=1
 xmo boost vpo avin avin sg13_hv_pmos w=2u l=2u ng=1
 

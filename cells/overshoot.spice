@@ -72,9 +72,11 @@ xcg vgn agnd cap_cmim w=12.9u l=12.9u
 * The current leaves the top plate (boost) and enters the bottom plate (sum)
 * in equal parts, so it discharges the capacitor without passing the zero
 * resistor. The two sinks are equal, so the currents match to a few percent.
-* The loop model wants 0.45 uA at tt. We take 0.52 uA because ib falls by
-* about 30% at slow_cold and rises by 10% at slow_hot, and this centres
-* the four corners in the 0.3 to 0.7 uA band.
+* 0.52 uA keeps the four corners in the 0.3 to 0.7 uA band, as ib falls by
+* about 30% at slow_cold and rises by 10% at slow_hot. 0.83 uA lowered the
+* peak after a 125 to 40 mA release by only 0.4 and 0.9 mV (tt, slow_hot)
+* and took the dip that follows 7 and 10 mV deeper, to 1.1655 V at slow_hot
+* (release runs, design notes, the release and overshoot).
 xmsk vpo vgn agnd agnd sg13_hv_nmos w=1u l=16u ng=1
 xmsk2 boost vgn agnd agnd sg13_hv_nmos w=1u l=16u ng=1
 xmpd vpo vpo avin avin sg13_hv_pmos w=2u l=2u ng=1

@@ -1,7 +1,7 @@
 bodrail datasheet
 =================
 
-bodrail is a synchronous buck regulator in IHP SG13G2 that converts a 3.0 to 3.6 V supply to 1.2 V at up to 125 mA, switching at 4 MHz. It uses the thick-oxide sg13_hv devices only. The loop is voltage mode. A folded-cascode error OTA with a type-III network compares half of Vout with a 0.6 V reference from the host, and its output vc is compared with a sawtooth to drive a PMOS high-side and an NMOS low-side switch. Every OTA is biased from one beta multiplier on an rppd resistor, so the integrator that makes the sawtooth keeps its Gm/C, and the switching frequency with it, over temperature. A 3-bit trim of the integrator capacitor takes out the process spread. At light load a zero-current comparator turns the NMOS off, and the converter runs in DCM at the same frequency. While both switches are then held off, ring_damper joins sw to the output through a resistor near the ring's impedance, so sw settles within 30 ns instead of ringing at about 55 MHz through the idle. The NMOS turns on as soon as sw has fallen after each PMOS turn-off. The inductor and the output capacitor are off chip. There is no bandgap or soft start on chip yet, so the host supplies the reference and ramps it at start-up.
+bodrail is a synchronous buck regulator in IHP SG13G2 that converts a 3.0 to 3.6 V supply to 1.2 V at up to 125 mA, switching at 4 MHz. It uses the thick-oxide sg13_hv devices only. The loop is voltage mode. A folded-cascode error OTA with a type-III network compares half of Vout with a 0.6 V reference from the host, and its output vc is compared with a sawtooth to drive a PMOS high-side and an NMOS low-side switch. Every OTA is biased from one beta multiplier on an rppd resistor, so the integrator that makes the sawtooth keeps its Gm/C, and the switching frequency with it, over temperature. A 3-bit trim of the integrator capacitor takes out the process spread. At light load a zero-current comparator turns the NMOS off, and the converter runs in DCM at the same frequency. While both switches are then held off, ring_damper joins sw to the output through a resistor near the ring's impedance, so sw settles within 30 ns instead of ringing at about 53 MHz through the idle. The NMOS turns on as soon as sw has fallen after each PMOS turn-off. The inductor and the output capacitor are off chip. There is no bandgap or soft start on chip yet, so the host supplies the reference and ramps it at start-up.
 
 ::
 
@@ -9,7 +9,7 @@ bodrail is a synchronous buck regulator in IHP SG13G2 that converts a 3.0 to 3.6
     fb ──┬─►│ compensator │────►│ pwm_comp │────►│pwm_latch├►│ deadtime │───►│ driver │──► power_stage ──► sw
          │  │  + ota_fc   │◄─┐  └──────────┘     └─────────┘ │ zc_latch │ gn │ (pvin) │     (PMOS, NMOS)
          │  └─────────────┘  │ boost  ▲ ramp    set ▲  ▲ hold └──────────┘───►└────────┘
-         └──► droop ─────────┘        │             │  │          ▲ zc
+         └──► droop/overshoot┘        │             │  │          ▲ zc
     ┌──────────────── core ───────────┴─────────────┘  │      zcd ◄── sw, pgnd
     │ bias_beta (rppd) ──► sawtooth: Schmitt + integrator, ftrim[2:0]
     └──► bias currents to every block, bias_ok ──► por ─┘

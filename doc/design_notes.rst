@@ -284,3 +284,89 @@ Time points before and after each change
 
 Efficiency at the rated lengths
    With the power PMOS at 18 mm and 0.5 um and the NMOS at 8 mm and 0.6 um, sized for 0.33 and 0.24 Ohm at tt (0.32 and 0.22 Ohm before), the gates and drivers take 94 pF of effective gate capacitance against 53 pF (deadtime bench at tt, schematic), about 1.8 mW more at 4 MHz and 3.3 V. convert at tt read 91.08% with the rated lengths alone and 91.32% with the prompt NMOS turn-on as well, against 92.54% before; the efficiency sweep at tt (``make efficiency``, 2026-12-24) gave 64.10% at 10 mA against 70.91%. Shorter switches were not tried, because the on-resistance budget sets their widths and the gate charge goes with width times length.
+
+
+Fifth cut: settling after a load step, the release and the converter's CPU
+--------------------------------------------------------------------------
+
+The runs below are `signoff sim` runs of 2026-12-24, converter benches with the core extracted and the other blocks as schematics, each made from a copy of the tree with the one change named. Settle figures are the change of the cycle-averaged Vout over the 2 us up to 6 us after the load change (two whole cycles at each end, scripts/converter.py, settle_change), the figure of the step_settle row. The model figures are from the model bench on the same day.
+
+The model against the transistors
+   The averaged model (model/transient.py) takes the compensator fitted at the corner, the stage's averaged equations in the mode that each cycle runs, and droop and overshoot as ideal switches of their currents on their trip and gate levels. Before droop's current was changed, with 0.15 uA and no release counterpart, the model and the transistor run at tt agreed on the step: 32.1 against 32.4 mV of deviation and 3.2 against 3.57 us back within 1%; and on the release: peak 1.2287 against 1.2301 V, low 1.1967 against 1.1975 V, back within 1% after 9.07 against 7.8 us (transistor release from the CI deck at tt, made during review). They disagree on the tail that follows. With droop's trips as the dividers set them (4.5 mV), the model's Vout moved 3.0 mV in the 2 us up to 6 us after the step at tt, against 8.7 mV in the transistor run. With the trips that the droop_trip and overshoot_trip benches measure at tt on a ramp of fb, delays included (8.3 and 11.0 mV), the model gives 3.6 mV, and at 0.31 uA -0.7, 2.4, 1.4 and -2.2 mV (tt, slow_hot, slow_cold, fast_cold) against 3.2, 14.1, 17.2 and -6.4 mV in the transistor runs below. The transistors stay in DCM for about 1.3 us after the step at slow_hot (mean inductor current 73 to 84 mA against the 125 mA load from 4.0 to 4.75 us), where the model leaves DCM sooner, and the tail that follows decays at about the rate of the first zero (55 kHz at tt, 2.9 us), as the closed-loop pole beside that zero would. The model therefore chose the direction of droop's current but not its value, and the runs below chose it.
+
+Slow tail after the load step (step_settle, unmet)
+   Each attempt changed only droop's sink pair (cells/droop.spice); its current is the droop_trip bench's at the corner. Vout figures are cycle averages: the last two cycles before the step, the lowest and highest cycle after it, and the settle figure, with vc's settle beside it.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Sinks (current at tt)
+        - Corner (current)
+        - Before / low / high (V)
+        - Settle, Vout / vc (mV)
+        - CPU (s)
+      * - 0.5u/32u (0.15 uA)
+        - tt
+        - 1.1998 / 1.1704 / 1.1980
+        - 8.66 / 6.5
+        - 656
+      * - 0.7u/32u (0.21 uA)
+        - tt
+        - 1.1998 / 1.1707 / 1.2016
+        - 6.48 / 9.5
+        - 622
+      * - 1u/32u (0.31 uA)
+        - tt
+        - 1.1998 / 1.1707 / 1.2067
+        - 3.21 / 11.5
+        - 637
+      * - 1u/24u (0.42 uA)
+        - tt
+        - 1.1998 / 1.1704 / 1.2113
+        - -0.99 / 16.3
+        - 634
+      * - 1u/16u (0.63 uA)
+        - tt
+        - 1.1998 / 1.1703 / 1.2203
+        - -26.99 / -19.7
+        - 665
+      * - 1u/32u
+        - slow_hot (0.35 uA)
+        - 1.2010 / 1.1680 / 1.2063
+        - 14.07 / 5.6
+        - 678
+      * - 1u/24u
+        - slow_hot (0.47 uA)
+        - 1.2010 / 1.1685 / 1.2105
+        - 10.08 / 7.4
+        - 693
+      * - 1u/32u
+        - slow_cold (0.20 uA)
+        - 1.1976 / 1.1647 / 1.2003
+        - 17.15 / -0.9
+        - 884
+      * - 1u/24u
+        - slow_cold (0.27 uA)
+        - 1.1976 / 1.1662 / 1.2041
+        - 15.27 / 2.4
+        - 897
+      * - 1u/32u
+        - fast_cold (0.29 uA)
+        - 1.2006 / 1.1710 / 1.2089
+        - -6.37 / 17.2
+        - 888
+      * - 1u/24u
+        - fast_cold (0.38 uA)
+        - 1.2006 / 1.1732 / 1.2137
+        - -21.55 / 14.4
+        - 893
+
+   The CPU is the whole bench on one thread, with three to six such runs sharing the machine. The earlier runs at 0.15 uA, before overshoot was added, had given 8.6, 17.6, 16.4 and 1.4 mV (tt, slow_hot, slow_cold, fast_cold). More current shortens the climb of vc through DCM and leaves Vout above its setting instead, on the same slow tail, and the corners need opposite changes: slow_hot and slow_cold, where droop's current is also the lowest in proportion at slow_cold, still rise 10 to 17 mV with any current tried, while fast_cold falls 6 to 22 mV once the current passes 0.29 uA. The 0.42 uA run at tt reads -0.99 mV only because its 11 mV overshoot peaks between the two averaging windows; its vc still moved 16.3 mV. The sinks stay at 1u/32u, 0.31 uA at tt, which gives the least worst figure over the four corners (17.15 mV at slow_cold, against 17.6 mV at 0.15 uA) and halves the tail at tt. step_settle is unmet at every corner and stays in signoff/pending. What would meet it is a loop whose tail is short at the slow corners: a first zero well above 55 kHz, which the DCM margin at 10 mA does not allow with this network (third cut, phase margin), or a helper whose charge is set by the duty jump itself rather than by the time that fb spends below its copy. Neither was built.
+
+   The converter bench stopped on a run that had not settled by its end, so an unsettled load_step gave no figure at all, and the locked step_deviation, step_recovery and vout_125ma rows with it. The end of load_step and release is now recorded for the step_settle row and the release rows to judge (settle_vout_mv, step_settle_mv, step_settle_vc_mv), and the settle before the step still stops the bench (tests/test_converter.py).
+
+The release, and overshoot
+   The model confirmed finding 21 of the design review: without a counterpart of droop, the release from 125 to 40 mA rose to 1.2287 V at tt and came back within 1% after 9.07 us. overshoot (cells/overshoot.spice, bench/overshoot_trip.sp) takes 0.52 uA out of the integrator while fb stands 11.0 mV above its 3 us copy and above 1.212 V. In the model the release then peaks at 1.2170, 1.2176, 1.2173 and 1.2161 V and is back within 1% after 2.9, 4.1, 4.1 and 2.2 us (tt, slow_hot, slow_cold, fast_cold). On the overshoot_trip bench at tt it takes 3.1e-9 uA with fb steady and on the return from a step (mismatch at most 3.26e-9 uA over 30 samples), its gate opens at 1.2120 V (1.2089 to 1.2148 V over the samples), it takes 0.527 uA (0.494 to 0.562 uA), draws 22.7 uA, and trips 11.0 mV above the copy with a sigma of 0.76 mV. The transistor runs did not follow the model (README, load release): with 0.52 uA the release peaked at 1.2245, 1.2254, 1.2265 and 1.2221 V (tt, slow_hot, slow_cold, fast_cold), fell to 1.1783, 1.1756, 1.1847 and 1.1826 V, and came back within 1% after 8.06, 9.01, 5.02 and 7.18 us. After the release the inductor current stays near 72 mA for about 1 us at tt while vc falls from 0.88 V, and while the cycle-averaged Vout stands above overshoot's 1.212 V gate (about 4.0 to 5.9 us; overshoot's own state was not recorded) vc falls on to 0.675 V, below the 40 mA level of about 0.75 V, so the switches idle and Vout falls below its setting. A third attempt at 0.83 uA lowered the peak to 1.2241 and 1.2245 V (tt, slow_hot), still over 1.224 V, and took the dip to 1.1711 and 1.1655 V, so the cell stays at 0.52 uA and release_peak stays unmet (signoff/pending, release_run). As after the step, the large-signal loop through the CCM to DCM change is slower and less damped in the transistors than in the model, and the same loop change would serve both.
+
+Runs cut to their settle windows
+   Once the converter benches judged the cycle-averaged Vout over two whole cycles, in place of the raw ripple, each run needs only the settle span after its start or its load change. convert went from 5.5 to 4.5 us, light_load from 5.5 to 4.0 us, load_step from 16 to 9.5 us with the step at 3.5 us, and the release from 18 to 16.5 us with the release at 4.5 us: with the release at 3.5 us the 125 mA start at slow_cold still moved 3.55 mV in the 2 us before it, and the bench stopped there. load_step at tt took 1,373 s of CPU in the CI run of 0321664 and 637 s with the cut (0.31 uA run above, on a shared machine); the CPU of every converter bench at every corner is in the README. The first runs from the averaged start stay: the model's averaged duty was the start of the first attempt at the DCM settle (second cut, settle before the step) and left Vout moving 2.3 mV before the step, because the modulator's delay and the switching edges do not scale with the on-time, so the model's state cannot remove a first run.

@@ -221,8 +221,8 @@ The third cut was read as landed and run once from a clean clone (SIGNOFF PASS, 
    * - 21
      - After a release from 125 to 40 mA the DCM loop alone overshoots by tens of millivolts and settles in tens of microseconds.
      - high
-     - Release target under 1.224 V and back within 1% by 20 us, a release counterpart of droop if the model shows the linear loop cannot, settle checks on cycle averages.
-     - Not built yet (signoff/pending, release_run and step_response).
+     - Release target under 1.224 V and back within 1% by 20 us, a release counterpart of droop if the model shows the linear loop cannot, settle checks on cycle averages. The model showed 1.2287 V at tt without it, so overshoot takes 0.52 uA out of the integrator while fb stands above its copy and above 1.212 V, and the converter benches judge cycle averages.
+     - The overshoot rows (overshoot_trip bench, every corner and 30 samples at tt, CI); the model's release figures (model bench and convert, every corner, CI); the release runs at four corners (make release, README, load release). The step's settle by 6 us is unmet (signoff/pending, step_settle).
    * - 22
      - A soft-start time set by a beta-multiplier current goes as C R² times the mobility and spreads 3.5:1.
      - medium
@@ -241,10 +241,10 @@ The third cut was read as landed and run once from a clean clone (SIGNOFF PASS, 
    * - 25
      - CI took 429 CPU minutes against 150, 363 of them in the converter benches.
      - high
-     - ring_damper and the prompt turn-on cut the time points, and the convert bench now runs the model, so model_check and its converter runs are gone. The loop chosen for settling and the shorter runs are not built yet.
-     - CI's CPU minutes in the README; time points per microsecond in the design notes. Still open (signoff/pending, converter_cpu and ci_cpu).
+     - ring_damper and the prompt turn-on cut the time points, the convert bench runs the model, so model_check and its converter runs are gone, and each converter run is cut to its settle window on cycle averages (load_step 16 to 9.5 us).
+     - CI's CPU and wall time and each converter bench's CPU at each corner in the README; time points per microsecond and the cuts in the design notes. Still open (signoff/pending, converter_cpu and ci_cpu).
    * - 26
-     - At 10 mA sw rings between about -0.7 and 2.6 V at about 55 MHz through the whole DCM idle.
+     - At 10 mA sw rings between about -0.7 and 2.6 V at about 53 MHz through the whole DCM idle.
      - medium
      - ring_damper joins sw to the output through an rppd and a PMOS-NMOS switch while zc_latch holds both switches off, and lets go on the clock.
      - ring_peak, damper_off_while_switching, damper_lead and damper_loss (ring_damper bench, every corner, CI); ring_peak_v of light_load at every corner (CI).
@@ -257,7 +257,7 @@ The third cut was read as landed and run once from a clean clone (SIGNOFF PASS, 
      - At 100 mA the NMOS turns off before the clock, while the model takes 100 mA as CCM.
      - medium
      - The model takes the mode that the transistor run shows and prints it.
-     - Not built yet (signoff/pending, model_mode).
+     - convert prints dcm_cycles_pct of its 100 mA run and model_dcm_100ma, the mode that the model then takes, with the margin in it, at every corner (CI); the model bench prints dcm_*ma and dcm_*ma_from_run for each load (CI).
    * - 29
      - por never releases at ss_bcs_hot with VIN at 3.0 V, and with vref static the power-up drives amperes into the inductor.
      - high

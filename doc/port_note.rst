@@ -52,10 +52,10 @@ Figures marked CI come from the clean-clone CI run of 0321664 recorded in the RE
    * - DCM idle
      - Not treated
      - ring_damper, an rppd and a PMOS-NMOS switch from sw to the output while both switches are held off
-     - The sw ring at about 55 MHz is damped within 30 ns, for emissions and for the simulation's time step
+     - The sw ring at about 53 MHz is damped within 30 ns, for emissions and for the simulation's time step
    * - Load-step helper
      - None
-     - droop, a small current across the integrator capacitor on a fast undershoot
+     - droop, a small current across the integrator capacitor on a fast undershoot, and overshoot, its counterpart on a fast rise
      - The 40 to 125 mA step starts in DCM, far below the CCM duty
    * - Loop crossover
      - Not given
@@ -97,7 +97,7 @@ A plain PMOS-input pair cannot take sw near and below 0 V without a level shift.
 droop and the crossover
 -----------------------
 
-At 40 mA the converter runs in DCM, where the duty is 0.13 to 0.16 below the CCM duty at 125 mA, and with a 200 kHz crossover the linear loop alone would sag about 100 mV on the 40 to 125 mA step, against the specification's 60 mV (design review, first reading 1, hand estimate). droop compares fb with a 3 us copy of itself set 4.5 mV lower. While fb falls below that copy and also lies below 1.182 V, droop drives 0.15 uA across C1, into boost and out of the OTA's inverting node, so that vc climbs without a kick through R2. droop has its own trip pair, with an offset sigma of 0.671 mV over 30 samples (CI, droop_trip, schematic).
+At 40 mA the converter runs in DCM, where the duty is 0.13 to 0.16 below the CCM duty at 125 mA, and with a 200 kHz crossover the linear loop alone would sag about 100 mV on the 40 to 125 mA step, against the specification's 60 mV (design review, first reading 1, hand estimate). droop compares fb with a 3 us copy of itself set 4.5 mV lower. While fb falls below that copy and also lies below 1.182 V, droop drives 0.31 uA across C1, into boost and out of the OTA's inverting node, so that vc climbs without a kick through R2. overshoot is its counterpart after a release: while fb stands 11 mV above its own copy and above 1.212 V, it takes 0.52 uA out of C1 the same way (overshoot_trip bench, tt, schematic). droop has its own trip pair, with an offset sigma of 0.671 mV over 30 samples (CI, droop_trip, schematic).
 
 With the first network's 200 kHz crossover the step took more than 10 us to recover and overshot once droop helped (design review, review of the first cut, 6). The loop now crosses at 441 to 499 kHz at 100 mA and at 38 to 51 kHz at 10 mA, with 46.8 to 53.4 deg at the worst load of each corner (model bench, every corner, schematic blocks on the extracted core). The second network, with both zeros near 125 kHz, had given only 39.9 to 44.9 deg at 10 mA, and the split zeros of the present one fixed that (design notes). The step deviates by 31.7 to 37.4 mV and recovers in 3.0 to 4.7 us (CI, load_step, extracted core), against the specification's 60 mV and 20 us.
 

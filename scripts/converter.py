@@ -92,7 +92,7 @@ BENCHES = {
     "light_load": {"load": [(0, 0.01)], "stop": 4e-6},
     # outside CI (runs/extra.toml): the release from 125 to 40 mA, and the power-up from a discharged
     # output just after power-good, with vref ramped from 0.2 V by the host or present from the start
-    "release": {"load": [(0, 0.125), (3.5e-6, 0.125), (3.6e-6, 0.04)], "stop": 15.5e-6, "step": 3.5e-6},
+    "release": {"load": [(0, 0.125), (4.5e-6, 0.125), (4.6e-6, 0.04)], "stop": 16.5e-6, "step": 4.5e-6},
     "powerup": {"load": [(0, 0)], "stop": 35e-6, "discharged": True, "rload": 120, "vref": VREF_RAMP},
     "powerup_static": {"load": [(0, 0)], "stop": 12e-6, "discharged": True, "rload": 120},
 }
@@ -562,11 +562,12 @@ def figures(name, waves, vdd):
     gate = waves["v(xdut.gp)"]
     edges = measure.crossings(time, gate, vdd / 2, "fall")
 
-    def settled(at):
+    def settled(at, judged=True):
+        """The settle check before at; judged=False only records it, for a row to judge."""
         vout, vc = settle_check(time, waves, at, edges)
         found.setdefault("settle_vout_mv", []).append(vout * 1e3)
         found.setdefault("settle_vc_mv", []).append(vc * 1e3)
-        if abs(vout) > SETTLE_VOUT or abs(vc) > SETTLE_VC:
+        if judged and (abs(vout) > SETTLE_VOUT or abs(vc) > SETTLE_VC):
             raise BenchError(f"not settled before {at * 1e6:g} us: Vout moved {vout * 1e3:.2f} mV and vc {vc * 1e3:.1f} mV"
                              f" in {SETTLE_SPAN * 1e6:g} us")
 
@@ -603,11 +604,13 @@ def figures(name, waves, vdd):
         start, end = cycles(step - MEASURE_WINDOW, step)
         before = measure.average(time, waves["v(vout)"], start, end)
         found[f"vout_{first}_v"] = before
-        settled(stop)
+        # the step_settle and release rows judge the end, so a run still moving gives its figures
+        settled(stop, judged=False)
         start, end = cycles(stop - MEASURE_WINDOW, stop)
         after = measure.average(time, waves["v(vout)"], start, end)
         found[f"vout_{last}_v"] = after
         found[f"{kind}_settle_mv"] = abs(found["settle_vout_mv"][-1])
+        found[f"{kind}_settle_vc_mv"] = abs(found["settle_vc_mv"][-1])
         found[f"{kind}_settle_at_us"] = (stop - step) * 1e6
         found[f"{kind}_dev_mv"] = measure.deviation(time, waves["v(vout)"], step, stop, before) * 1e3
         found[f"{kind}_recovery_us"] = measure.recovery(time, waves["v(vout)"], step, after, BAND * after) * 1e6

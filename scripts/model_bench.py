@@ -39,11 +39,12 @@ STEP_AT = 6e-6
 STEP_RISE = 100e-9
 STEP_SPAN = 20e-6
 SETTLE_AFTER = 6e-6
-# droop puts its current into the integrating capacitor while fb is 0.38% below its 3 us copy and below
-# 1.182 V, and overshoot takes its own out while fb is 0.38% above its copy and above 1.212 V (the cells'
-# design values, not runs at the corner)
-DROOP = transient.Droop(current=0.15e-6, step=0.0038 * VOUT, copy_time=3e-6, gate=1.182,
-                        release_current=0.45e-6, release_step=0.0038 * VOUT, release_gate=1.212)
+# droop puts its current into the integrating capacitor while fb is below its 3 us copy by its trip and below
+# 1.182 V, and overshoot takes its own out while fb is above its copy by its trip and above 1.212 V. The currents
+# are the cells' at tt, and the trips those that droop_trip and overshoot_trip measure at tt on a ramp of fb,
+# delays included (8.3 and 11.0 mV, against the 4.5 mV of the dividers alone); not runs at the corner.
+DROOP = transient.Droop(current=0.31e-6, step=8.3e-3, copy_time=3e-6, gate=1.182,
+                        release_current=0.52e-6, release_step=11.0e-3, release_gate=1.212)
 
 
 def run_deck(env, name, body, params=None):

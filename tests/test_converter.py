@@ -260,11 +260,23 @@ def test_load_step_figures_take_the_dip():
     assert found["step_dev_mv"] == pytest.approx(30, abs=0.2)
 
 
-def test_release_still_moving_at_the_end_fails():
+def test_release_still_moving_at_the_end_gives_its_settle_for_the_row():
     stop, step = converter.BENCHES["release"]["stop"], converter.BENCHES["release"]["step"]
     waves = step_waves(stop, step, 1.200, 1.204, 0.060, tau=8e-6)
-    with pytest.raises(converter.BenchError, match=f"not settled before {stop * 1e6:g} us"):
-        converter.figures("release", waves, 3.3)
+    found = converter.figures("release", waves, 3.3)
+    # 56 mV decaying with 8 us: the 2-cycle means 2 us apart differ by 56 (e^-10/8 - e^-12/8) mV
+    late = 56 * (np.exp(-(stop - step - 0.25e-6) / 8e-6) - np.exp(-(stop - step - 2.25e-6) / 8e-6))
+    assert found["release_settle_mv"] == pytest.approx(abs(late), rel=0.05)
+    assert found["release_settle_mv"] > 2
+    assert found["release_settle_vc_mv"] == pytest.approx(0, abs=1e-9)
+
+
+def test_load_step_not_settled_before_the_step_fails():
+    stop, step = converter.BENCHES["load_step"]["stop"], converter.BENCHES["load_step"]["step"]
+    waves = step_waves(stop, step, 1.201, 1.199, -0.030)
+    waves["v(vout)"] = waves["v(vout)"] + np.where(waves["time"] < step, 2e3 * waves["time"], 2e3 * step)
+    with pytest.raises(converter.BenchError, match=f"not settled before {step * 1e6:g} us"):
+        converter.figures("load_step", waves, 3.3)
 
 
 def test_powerup_static_gives_the_peaks_without_a_settle_check():

@@ -2,14 +2,14 @@
 
 bodrail is a synchronous buck regulator that converts a 3.0 to 3.6 V supply to 1.2 V at up to 125 mA, switching at 4 MHz, for the SerDes and core rail of an optical-transceiver chip. It is built in IHP SG13G2 with the thick-oxide sg13_hv devices only, and every circuit is a hand-written ngspice netlist at transistor level.
 
-The loop is voltage mode. A PMOS beta multiplier on one rppd resistor biases every OTA, and every OTA has a PMOS input pair, so each OTA's Gm is k/R. The sawtooth comes from an OTA-C integrator whose Gm/C sets the period, so the switching frequency holds over temperature, and a 3-bit trim of the integrator capacitor takes out the process spread of rppd and cap_cmim. A folded-cascode error OTA with a type-III network compares half of Vout with the host's 0.6 V reference. Its output vc is compared with the ramp, and the PWM pulse drives a PMOS high-side and an NMOS low-side switch through a non-overlap cell and tapered drivers, all at the lengths for which the kit rates its hv gates at 3.3 V. The NMOS turns on as soon as sw has fallen after the PMOS turn-off, without waiting for the PMOS gate. A zero-current comparator turns the NMOS off at light load, so the converter runs in DCM at a fixed frequency, and ring_damper joins sw to the output through a resistor near the ring's impedance while both switches are held off in the DCM idle. A droop detector drives a small current across the integrator capacitor on a fast undershoot. por holds both switches off until the reference and the clock are up and avin is above its lockout, and reports that on pgood.
+The loop is voltage mode. A PMOS beta multiplier on one rppd resistor biases every OTA, and every OTA has a PMOS input pair, so each OTA's Gm is k/R. The sawtooth comes from an OTA-C integrator whose Gm/C sets the period, so the switching frequency holds over temperature, and a 3-bit trim of the integrator capacitor takes out the process spread of rppd and cap_cmim. A folded-cascode error OTA with a type-III network compares half of Vout with the host's 0.6 V reference. Its output vc is compared with the ramp, and the PWM pulse drives a PMOS high-side and an NMOS low-side switch through a non-overlap cell and tapered drivers, all at the lengths for which the kit rates its hv gates at 3.3 V. The NMOS turns on as soon as sw has fallen after the PMOS turn-off, without waiting for the PMOS gate. A zero-current comparator turns the NMOS off at light load, so the converter runs in DCM at a fixed frequency, and ring_damper joins sw to the output through a resistor near the ring's impedance while both switches are held off in the DCM idle. A droop detector drives a small current across the integrator capacitor on a fast undershoot, and overshoot, its counterpart, takes one out on a fast rise above 1.212 V. por holds both switches off until the reference and the clock are up and avin is above its lockout, and reports that on pgood.
 
 ```
  vref ──►┌─────────────┐ vc  ┌──────────┐ rst ┌─────────┐ ┌──────────┐ gp ┌────────┐
  fb ──┬─►│ compensator │────►│ pwm_comp │────►│pwm_latch├►│ deadtime │───►│ driver │──► power_stage ──► sw
       │  │  + ota_fc   │◄─┐  └──────────┘     └─────────┘ │ zc_latch │ gn │ (pvin) │     (PMOS, NMOS)
       │  └─────────────┘  │ boost  ▲ ramp    set ▲  ▲ hold └──────────┘───►└────────┘
-      └──► droop ─────────┘        │             │  │          ▲ zc
+      └──► droop/overshoot┘        │             │  │          ▲ zc
  ┌──────────────── core ───────────┴─────────────┘  │      zcd ◄── sw, pgnd
  │ bias_beta (rppd) ──► sawtooth: Schmitt + integrator, ftrim[2:0]
  └──► bias currents to every block, bias_ok ──► por ─┘
@@ -137,7 +137,19 @@ The efficiency sweep at tt (`make efficiency`, extracted core, 2026-12-24, switc
 
 ### Load release
 
-The 125 to 40 mA release (`make release`, extracted core, made with the earlier start at the clock edge) peaked at 1.2324 V at slow_hot and had not settled after 18 us (Vout moved 3.98 mV in the last 2 us), because the loop returns in DCM at its lowest duty. A first 12 us run at tt peaked at 1.227 V. The runs at slow_cold, fast_cold and over the mismatch samples were not made. Both are listed in signoff/pending.
+The 125 to 40 mA release with overshoot at 0.52 uA and droop at 0.31 uA (`make release`, extracted core, `signoff sim` of 2026-12-24 from a copy of the tree with this network; tt, slow_hot and fast_cold with the release at 3.5 us and a 15.5 us run, slow_cold with the release at 4.5 us and a 16.5 us run, as the bench now runs, after its first run at slow_cold still moved 3.55 mV before a release at 3.5 us). Peak and low are of the raw Vout; back within 1% is the time after which Vout stays within 1% of its mean over the last 2 us; the settle is the change of the cycle-averaged Vout over the last 2 us.
+
+| Figure (release, extracted core) | tt | slow_hot | slow_cold | fast_cold |
+|---|---|---|---|---|
+| Vout at 125 mA before (V) | 1.2006 | 1.2007 | 1.1987 | 1.2008 |
+| Peak after the release (V), at most 1.224 | 1.2245 (missed) | 1.2254 (missed) | 1.2265 (missed) | 1.2221 |
+| Lowest after the peak (V) | 1.1783 | 1.1756 | 1.1847 | 1.1826 |
+| Back within 1% (us), at most 20 | 8.06 | 9.01 | 5.02 | 7.18 |
+| Vout at the end, 12 us after (V) | 1.2035 | 1.2066 | 1.1880 | 1.1987 |
+| Settle over the last 2 us (mV) | 4.23 | 7.42 | 2.74 | 3.88 |
+| CPU (s) | 1,168 | 1,118 | 1,297 | 1,485 |
+
+Every run comes back within 1% well inside 20 us, but every peak except fast_cold's is over 1.224 V by 0.5 to 2.5 mV, and the loop then falls 15 to 24 mV below its setting before it climbs back, so no run has settled 12 us after the release. Without overshoot the release had peaked at 1.2301 V at tt (a run of the CI deck made during review) and 1.2324 V at slow_hot with the second cut's compensator, and with 0.83 uA it peaked at 1.2241 and 1.2245 V (tt, slow_hot) but fell to 1.1711 and 1.1655 V. The release was not run over mismatch. The runs and the causes are in the design notes (the release, and overshoot); release_run in signoff/pending holds what is unmet.
 
 ### Crossings
 
@@ -206,7 +218,7 @@ CI (.ci/run) installs the Python packages, checks that the tools are present, re
 | bench/ | ngspice decks, one a bench; converter.sp is the template of the whole-converter benches |
 | layout/ | core.tcl (the drawn core), extblock.py, core_png.py, and extract.toml, which `make extracted` hands to `signoff extract` |
 | scripts/ | converter.py runs the trim search and the converter transients; model_bench.py runs the model's block decks and the model; measure.py holds the waveform measurements; fingers.py merges the extracted core's fingers; plots.py draws the datasheet's curves |
-| model/ | loop.py, the averaged loop (power stage, modulator, type-III compensator, margins, DC output, noise, drift), and fit.py, the zeros and poles of the compensator's AC run |
+| model/ | loop.py, the averaged loop (power stage, modulator, type-III compensator, margins, DC output, noise, drift), fit.py, the zeros and poles of the compensator's AC run, and transient.py, the averaged converter in time through a load step or release, with droop and overshoot |
 | signoff/ | bodrail.toml and core.toml (cells, benches, options, planted faults), the locked limits files, and pending |
 | runs/ | extra.toml, the runs kept out of CI |
 | tests/ | pytest tests of the measurement code, the model and the plots' readers, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
