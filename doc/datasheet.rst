@@ -146,7 +146,7 @@ Recommended operating conditions
 Electrical characteristics
 --------------------------
 
-The figures cover four corners: tt (typical models, 3.3 V, 27 °C), slow_hot (ss, 3.0 V, 105 °C), slow_cold (ss, 3.0 V, -40 °C) and fast_cold (ff, 3.6 V, -40 °C). The slow corners take the high rppd and cap_cmim corners and fast_cold the low ones. Typ is the tt figure, and min and max are taken over the four corners. The converter runs use the application circuit below with vref at 0.6 V and the trim code that the trim search picks at each corner. Every figure comes from the clean-clone CI run of commit 0321664 (``signoff run signoff/bodrail.toml``). In the benches marked "extracted core" the drawn core (bias_beta and the sawtooth) is simulated from its extracted netlist and every other block from its schematic.
+The figures cover four corners: tt (typical models, 3.3 V, 27 °C), slow_hot (ss, 3.0 V, 105 °C), slow_cold (ss, 3.0 V, -40 °C) and fast_cold (ff, 3.6 V, -40 °C). The slow corners take the high rppd and cap_cmim corners and fast_cold the low ones. Typ is the tt figure, and min and max are taken over the four corners. The converter runs use the application circuit below with vref at 0.6 V and the trim code that the trim search picks at each corner. Every figure comes from the clean-clone CI run of commit f17df60 (``signoff run signoff/bodrail.toml``). In the benches marked "extracted core" the drawn core (bias_beta and the sawtooth) is simulated from its extracted netlist and every other block from its schematic.
 
 .. list-table::
    :header-rows: 1
@@ -159,108 +159,114 @@ The figures cover four corners: tt (typical models, 3.3 V, 27 °C), slow_hot (ss
      - Unit
      - Run
    * - Vout at 40 mA, settled before the load step
-     - 1.1978
-     - 1.2004
-     - 1.2013
+     - 1.1977
+     - 1.2003
+     - 1.2016
      - V
-     - CI of 0321664, load_step, extracted core
+     - CI of f17df60, load_step, extracted core
    * - Vout at 100 mA
-     - 1.1983
+     - 1.1978
      - 1.2020
      - 1.2020
      - V
-     - CI of 0321664, convert, extracted core
-   * - Vout at 125 mA, settled after the load step
-     - 1.1976
-     - 1.1996
-     - 1.1999
+     - CI of f17df60, convert, extracted core
+   * - Vout at 125 mA, over the 2 us up to 6 us after the load step, still moving (below)
+     - 1.1978
+     - 1.2058
+     - 1.2058
      - V
-     - CI of 0321664, load_step, extracted core
+     - CI of f17df60, load_step, extracted core
    * - Vout at 40 mA, 8 mismatch samples at tt
-     - 1.1968
+     - 1.1971
      -
-     - 1.2024
+     - 1.2019
      - V
-     - CI of 0321664, load_step, extracted core
+     - CI of f17df60, load_step, extracted core
    * - Vout at 125 mA, 8 mismatch samples at tt
-     - 1.1967
+     - 1.2009
      -
-     - 1.2017
+     - 1.2093
      - V
-     - CI of 0321664, load_step, extracted core
+     - CI of f17df60, load_step, extracted core
    * - Efficiency at 100 mA (note 1)
-     - 90.60
-     - 91.32
-     - 92.45
+     - 90.58
+     - 91.22
+     - 92.42
      - %
-     - CI of 0321664, convert, extracted core
+     - CI of f17df60, convert, extracted core
    * - Switching frequency, 100 mA
-     - 3.925
-     - 3.925
+     - 3.927
+     - 3.927
      - 4.058
      - MHz
-     - CI of 0321664, convert, extracted core
+     - CI of f17df60, convert, extracted core
    * - Vout deviation, 40 to 125 mA step in 100 ns
-     - 31.65
-     - 32.39
-     - 37.37
+     - 31.18
+     - 31.18
+     - 35.40
      - mV
-     - CI of 0321664, load_step, extracted core
+     - CI of f17df60, load_step, extracted core
    * - Recovery into ±1% after that step
-     - 3.04
-     - 3.57
-     - 4.69
+     - 2.81
+     - 3.29
+     - 3.76
      - us
-     - CI of 0321664, load_step, extracted core
+     - CI of f17df60, load_step, extracted core
+   * - Change of the cycle-averaged Vout over the 2 us up to 6 us after that step, at most 2 mV planned (missed)
+     - 3.21
+     - 3.21
+     - 17.15
+     - mV
+     - CI of f17df60, load_step, extracted core
    * - Peak reverse inductor current, 10 mA (DCM)
      - 2.04
-     - 3.92
-     - 5.21
+     - 3.91
+     - 5.20
      - mA
-     - CI of 0321664, light_load, extracted core
+     - CI of f17df60, light_load, extracted core
    * - Controller current on avin, gate drive excluded, 100 mA, tt only
      -
-     - 0.644
+     - 0.666
      -
      - mA
-     - CI of 0321664, convert, extracted core
+     - CI of f17df60, convert, extracted core
    * - Error OTA input offset, sigma of 30 mismatch samples at tt
      -
      - 0.853
      -
      - mV
-     - CI of 0321664, ota_offset, schematic
+     - CI of f17df60, ota_offset, schematic
    * - Reference current after the 1 us and 100 us VIN ramps, the lesser
      - 6.89
      - 10.09
-     - 11.16
+     - 11.15
      - uA
-     - CI of 0321664, startup, extracted core
+     - CI of f17df60, startup, extracted core
    * - VIN at which por releases and pgood rises, 100 us ramp
      - 2.767
      - 2.886
      - 2.955
      - V
-     - CI of 0321664, startup, extracted core
+     - CI of f17df60, startup, extracted core
    * - por release after VIN reaches 3.0 V, the later of the two ramps
      - 0.88
      - 1.11
      - 1.39
      - us
-     - CI of 0321664, startup, extracted core
+     - CI of f17df60, startup, extracted core
    * - VIN at which por asserts and pgood falls, VIN dipping slowly to 2.4 V
      - 2.504
      - 2.613
      - 2.693
      - V
-     - CI of 0321664, startup, extracted core
+     - CI of f17df60, startup, extracted core
 
 Note 1. The efficiency takes the power stored in the output filter over the measuring window off the input power (scripts/converter.py), because the filter's energy still changes slightly across the window.
 
 Loop
 ----
 
-The loop figures come from the averaged model (model/), which the model bench (scripts/model_bench.py) feeds with block runs at the same corner: the compensator with ota_fc as an AC run from fb to vc, ota_fc's open-loop gain and output resistance, the on-resistance of the power switches, and the sawtooth's levels and frequency at five temperatures on the extracted core. The stage is the board's L and C with a current-source load, in CCM at 100 and 125 mA and in DCM at 10 and 40 mA. The model leaves out the modulator's delay (pwm_comp, the latch and the drivers, about 17 ns in the first converter run at tt, which costs about 3 deg at 470 kHz) and the sampling of the PWM. The figures below are from the model bench in the CI run of 0321664.
+The loop figures come from the averaged model (model/), which the model bench (scripts/model_bench.py) feeds with block runs at the same corner: the compensator with ota_fc as an AC run from fb to vc, ota_fc's open-loop gain and output resistance, the on-resistance of the power switches, and the sawtooth's levels and frequency at five temperatures on the extracted core. The stage is the board's L and C with a current-source load, in the mode that the boundary with the zcd's let-go gives: DCM at 10 and 40 mA, CCM at 125 mA, and at 100 mA DCM at tt and fast_cold and CCM at the slow corners. The convert bench's own model takes 100 mA in the mode of its transistor run, CCM at every corner. The model leaves out the modulator's delay (pwm_comp, the latch and the drivers, about 17 ns in the first converter run at tt, which costs about 3 deg at 470 kHz) and the sampling of the PWM. The figures below are from the model bench and the convert bench in the CI run of f17df60.
 
 .. list-table::
    :header-rows: 1
@@ -275,13 +281,13 @@ The loop figures come from the averaged model (model/), which the model bench (s
      - 51.2 (10 mA)
      - 53.4 (10 mA)
      - 52.1 (10 mA)
-     - 46.8 (100 mA)
-   * - Phase margin at 100 mA, deg
+     - 46.8 (125 mA)
+   * - Phase margin at 100 mA in CCM, the mode of convert's run, deg
      - 52.9
      - 57.0
      - 54.4
      - 46.8
-   * - Crossover at 100 mA, kHz
+   * - Crossover at 125 mA, kHz
      - 470
      - 498
      - 483
@@ -301,18 +307,28 @@ The loop figures come from the averaged model (model/), which the model bench (s
      - 1.2001
      - 1.2001
      - 1.2002
-   * - Output noise, 10 Hz to 2 MHz, uV rms (estimate)
-     - 62
+   * - Output noise at 100 mA, 10 Hz to 2 MHz, uV rms (estimate)
+     - 40 (DCM)
      - 66
      - 52
-     - 59
+     - 35 (DCM)
+   * - 40 to 125 mA step: deviation mV / back within 1% us
+     - 29.1 / 2.51
+     - 31.1 / 2.88
+     - 31.1 / 2.78
+     - 27.2 / 2.18
+   * - 125 to 40 mA release: peak V / back within 1% us
+     - 1.2170 / 2.92
+     - 1.2176 / 4.05
+     - 1.2173 / 4.06
+     - 1.2161 / 2.24
    * - Sawtooth drift, -40 to 105 C at the trimmed code, ppm/C
      - 130
      - 92
      - 92
      - 184
 
-The output noise is an estimate: the compensator's .noise, referred to fb, is carried to Vout through the closed loop, because ngspice has no periodic noise analysis and its devices are silent in transient. The slow corners share one sawtooth sweep (ss at 3.0 V), so their drift is one figure. At 100 mA the model's Vout lies 1.84, 0.39, 1.78 and 0.31 mV (tt, slow_hot, slow_cold, fast_cold) from that of the converter run of the same convert bench (CI of 0321664; model_agreement allows 6 mV).
+The output noise is an estimate: the compensator's .noise, referred to fb, is carried to Vout through the closed loop, because ngspice has no periodic noise analysis and its devices are silent in transient. The slow corners share one sawtooth sweep (ss at 3.0 V), so their drift is one figure. At 100 mA the model's Vout lies 1.82, 0.44, 2.26 and 0.30 mV (tt, slow_hot, slow_cold, fast_cold) from that of the converter run of the same convert bench (CI of f17df60; model_agreement allows 6 mV). The step and release are the averaged converter in time (model/transient.py) with droop and overshoot; the transistor runs deviate about as much but settle far more slowly after the step, and the release peaks 6 to 9 mV higher in them (README, load release; design notes), so these two rows are the model's and not the product's.
 
 Application circuit
 -------------------
@@ -383,7 +399,7 @@ Curves
 
 .. figure:: load_step.png
 
-   Vout and the inductor and load currents through the 40 to 125 mA step at tt (load_step bench of the CI run of 0321664, drawn by scripts/plots.py as ``make load_step_png`` does, extracted core).
+   Vout and the inductor and load currents through the 40 to 125 mA step at tt (load_step bench of the CI run of f17df60, drawn by scripts/plots.py as ``make load_step_png`` does, extracted core).
 
 .. figure:: reference_startup.png
 
@@ -391,11 +407,11 @@ Curves
 
 .. figure:: bode.png
 
-   Loop gain and phase of the averaged loop at tt at each of the four loads (model bench of the CI run of 0321664, drawn by scripts/plots.py as ``make model_png`` does).
+   Loop gain and phase of the averaged loop at tt at each of the four loads (model bench of the CI run of f17df60, drawn by scripts/plots.py as ``make model_png`` does). Each load is drawn in the mode that the boundary gives, so 100 mA is in DCM here, while convert's 100 mA run at tt is in CCM, where the loop is that of the 125 mA curve (52.9 deg at 100 mA).
 
 .. figure:: frequency_temperature.png
 
-   Sawtooth frequency against temperature at the code trimmed at 27 C and 3.3 V, at the process and supply of tt, the slow corners and fast_cold (model bench, ``make model_png``, extracted core).
+   Sawtooth frequency against temperature at the code trimmed at 27 C and 3.3 V, at the process and supply of tt, the slow corners and fast_cold (model bench of the CI run of f17df60, drawn by scripts/plots.py as ``make model_png`` does, extracted core).
 
 .. figure:: core_layout.png
 
@@ -406,9 +422,10 @@ Known limitations
 
 The items below are open in the project's list of unmet figures. The crossings are block benches run once at ff_hot_low (ff, 3.0 V, 105 °C), ss_bcs_hot (ss with best-case passives, 3.0 V, 105 °C) and ff_wcs_cold (ff with worst-case passives, 3.6 V, -40 °C) by ``make crossings`` on 2026-12-23, with the core extracted where the bench uses it.
 
-- The power PMOS and the series PMOS of ring_damper see up to 4.65 V VDS and the PMOS 4.46 V VGD at fast_cold, above the 3.3 V rating, for under 1.3 ns after each PMOS turn-off while sw undershoots to about -1.1 V (CI of 0321664, extracted core).
+- The power PMOS and the series PMOS of ring_damper see up to 4.65 V VDS and the PMOS 4.46 V VGD at fast_cold, above the 3.3 V rating, for under 1.3 ns after each PMOS turn-off while sw undershoots to about -1.1 V (CI of f17df60, extracted core).
 - The power-up with vref waiting at 0.2 V has not given a figure with the present compensator: a run at tt did not finish within the bench's 60 minutes on a shared machine (``make powerup``, 2026-12-24). The runs of the second cut, with vref ramped from 0 V after a release that the run assumed, peaked at 1.2102 V (tt), 1.2139 V (slow_hot) and 1.2135 V (slow_cold) but did not settle within 35 us, the fast_cold run did not finish, and the first pulses took 0.92 to 1.26 A, because vc starts from the por clamp below the ramp valley.
-- After a release from 125 to 40 mA, Vout peaked at 1.2324 V at slow_hot, above the 1.224 V top of the regulation band, and had not settled after 18 us (3.98 mV in the last 2 us). A 12 us run at tt peaked at 1.227 V. The release was not run at slow_cold, at fast_cold or over mismatch (``make release``, extracted core, made with the second cut's compensator and an earlier start of the converter runs at the clock edge).
+- After the 40 to 125 mA step the cycle-averaged Vout still moves 3.2 mV (tt), 14.1 mV (slow_hot), 17.2 mV (slow_cold) and 6.4 mV (fast_cold) in the 2 us up to 6 us after the step, against 2 mV planned, and up to 12.8 mV over the 8 mismatch samples at tt (CI of f17df60, load_step, extracted core). The step's deviation and recovery are met.
+- After a release from 125 to 40 mA, Vout peaks at 1.2245 V (tt), 1.2254 V (slow_hot) and 1.2265 V (slow_cold), above the 1.224 V top of the regulation band, and at 1.2221 V at fast_cold. It comes back within 1% after 5.0 to 9.0 us, but first falls to 1.1756 to 1.1847 V, and has not settled 12 us after the release (``make release``, extracted core, 2026-12-24; README, load release). The release was not run over mismatch.
 - por releases at 2.68 V at ff_hot_low and 2.61 V at ff_wcs_cold, below the 2.7 V floor, and never releases at ss_bcs_hot with VIN at 3.0 V, so a die at that crossing would not start at the bottom of the supply range (``make crossings``).
 - The zcd trips at 14.4 mA at ff_wcs_cold and 22.7 mA at ss_bcs_hot against 15 to 20 mA (zcd bench at the crossings, 2026-12-24). A 20-sample mismatch run of the zcd bench at tt gave a trip sigma of 3.7 mA, so the window holds in about half the dies (schematic). The light_load bench was not run at the crossings or over mismatch, so the reverse current there is not known.
 - ota_fc keeps 60 dB of gain only down to 0.425 V at ss_bcs_hot, against 0.4 V planned (``make crossings``).

@@ -369,4 +369,7 @@ The release, and overshoot
    The model confirmed finding 21 of the design review: without a counterpart of droop, the release from 125 to 40 mA rose to 1.2287 V at tt and came back within 1% after 9.07 us. overshoot (cells/overshoot.spice, bench/overshoot_trip.sp) takes 0.52 uA out of the integrator while fb stands 11.0 mV above its 3 us copy and above 1.212 V. In the model the release then peaks at 1.2170, 1.2176, 1.2173 and 1.2161 V and is back within 1% after 2.9, 4.1, 4.1 and 2.2 us (tt, slow_hot, slow_cold, fast_cold). On the overshoot_trip bench at tt it takes 3.1e-9 uA with fb steady and on the return from a step (mismatch at most 3.26e-9 uA over 30 samples), its gate opens at 1.2120 V (1.2089 to 1.2148 V over the samples), it takes 0.527 uA (0.494 to 0.562 uA), draws 22.7 uA, and trips 11.0 mV above the copy with a sigma of 0.76 mV. The transistor runs did not follow the model (README, load release): with 0.52 uA the release peaked at 1.2245, 1.2254, 1.2265 and 1.2221 V (tt, slow_hot, slow_cold, fast_cold), fell to 1.1783, 1.1756, 1.1847 and 1.1826 V, and came back within 1% after 8.06, 9.01, 5.02 and 7.18 us. After the release the inductor current stays near 72 mA for about 1 us at tt while vc falls from 0.88 V, and while the cycle-averaged Vout stands above overshoot's 1.212 V gate (about 4.0 to 5.9 us; overshoot's own state was not recorded) vc falls on to 0.675 V, below the 40 mA level of about 0.75 V, so the switches idle and Vout falls below its setting. A third attempt at 0.83 uA lowered the peak to 1.2241 and 1.2245 V (tt, slow_hot), still over 1.224 V, and took the dip to 1.1711 and 1.1655 V, so the cell stays at 0.52 uA and release_peak stays unmet (signoff/pending, release_run). As after the step, the large-signal loop through the CCM to DCM change is slower and less damped in the transistors than in the model, and the same loop change would serve both.
 
 Runs cut to their settle windows
-   Once the converter benches judged the cycle-averaged Vout over two whole cycles, in place of the raw ripple, each run needs only the settle span after its start or its load change. convert went from 5.5 to 4.5 us, light_load from 5.5 to 4.0 us, load_step from 16 to 9.5 us with the step at 3.5 us, and the release from 18 to 16.5 us with the release at 4.5 us: with the release at 3.5 us the 125 mA start at slow_cold still moved 3.55 mV in the 2 us before it, and the bench stopped there. load_step at tt took 1,373 s of CPU in the CI run of 0321664 and 637 s with the cut (0.31 uA run above, on a shared machine); the CPU of every converter bench at every corner is in the README. The first runs from the averaged start stay: the model's averaged duty was the start of the first attempt at the DCM settle (second cut, settle before the step) and left Vout moving 2.3 mV before the step, because the modulator's delay and the switching edges do not scale with the on-time, so the model's state cannot remove a first run.
+   Once the converter benches judged the cycle-averaged Vout over two whole cycles, in place of the raw ripple, each run needs only the settle span after its start or its load change. convert went from 5.5 to 4.5 us, light_load from 5.5 to 4.0 us, load_step from 16 to 9.5 us with the step at 3.5 us, and the release from 18 to 16.5 us with the release at 4.5 us: with the release at 3.5 us the 125 mA start at slow_cold still moved 3.55 mV in the 2 us before it, and the bench stopped there. load_step at tt took 1,373 s of CPU in the CI run of 0321664 and 637 s with the cut (0.31 uA run above, on a shared machine); in the clean-clone CI of f17df60 load_step took 658 to 909 s at the corners and 682 to 815 s in the samples, against 1,277 to 1,692 s and 1,359 to 1,449 s in the CI of 0321664, convert 372 to 502 s against 504 to 696 s and light_load 518 to 660 s against 712 to 1,001 s, and the whole CI 257 against 469 CPU minutes (README, CPU time). Every converter run is still over 4 minutes. The first runs from the averaged start stay: the model's averaged duty was the start of the first attempt at the DCM settle (second cut, settle before the step) and left Vout moving 2.3 mV before the step, because the modulator's delay and the switching edges do not scale with the on-time, so the model's state cannot remove a first run.
+
+The mode at 100 mA
+   The model's boundary with the zcd's let-go (101 mA at tt) puts 100 mA in DCM at tt and fast_cold, where the phase margin would read 93 and 87 deg, while in the CI run of f17df60 none of the PMOS turn-ons of convert's 100 mA run at any corner came after an early NMOS turn-off (dcm_cycles_pct 0): with the switches at the rated lengths the zcd no longer lets go before the clock at 100 mA. convert now hands its run's mode to the model, which gives 52.9, 57.0, 54.4 and 46.8 deg at 100 mA in CCM (model_phase_margin_100ma_deg; tt, slow_hot, slow_cold, fast_cold), and the model bench, which has no run, prints the mode that the boundary gives (dcm_100ma, with dcm_100ma_from_run 0).

@@ -3,7 +3,7 @@ Port note
 
 bodrail is a port of the voltage-mode converter in "A 1MHz, 3.3-V Synchronous Buck DC/DC Converter Using CMOS OTAs". It keeps that design's loop (section II.1, Synchronous Buck DC/DC Converter). An error OTA sets vc, an OTA comparator compares vc with a sawtooth from an OTA-C integrator, and non-overlapping control drives a PMOS and an NMOS switch, with a comparator that turns the NMOS off when the inductor current reaches zero. It also keeps the paper's idea of biasing the OTAs from a beta multiplier so that their Gm follows one resistor (section III, CMOS OTA). The table lists what we changed and why, and the paragraphs below it give the reasons that need more than a line.
 
-Figures marked CI come from the clean-clone CI run of 0321664 recorded in the README. "Extracted core" means that the bench simulated bias_beta and the sawtooth from the extracted layout of the core and every other block as a schematic. "Schematic" means a block bench in which every cell, bias_beta included, is a schematic. Values with no run named are design values of the cells.
+Figures marked CI come from the clean-clone CI run of f17df60 recorded in the README. "Extracted core" means that the bench simulated bias_beta and the sawtooth from the extracted layout of the core and every other block as a schematic. "Schematic" means a block bench in which every cell, bias_beta included, is a schematic. Values with no run named are design values of the cells.
 
 .. list-table::
    :header-rows: 1
@@ -59,7 +59,7 @@ Figures marked CI come from the clean-clone CI run of 0321664 recorded in the RE
      - The 40 to 125 mA step starts in DCM, far below the CCM duty
    * - Loop crossover
      - Not given
-     - 441 to 498 kHz at 100 mA with 46.8 to 57.0 deg, and 38 to 51 kHz at 10 mA with 47.8 to 53.4 deg (model bench), where the specification names about 200 kHz
+     - 441 to 498 kHz at 125 mA with 46.8 to 57.0 deg, and 38 to 51 kHz at 10 mA with 47.8 to 53.4 deg (model bench), where the specification names about 200 kHz
      - Recovery from the load step
    * - Reference and start-up
      - On-chip bandgap, VREF = 1.24 V (section II.3, Voltage Reference Circuit), 1 V out (section IV)
@@ -99,7 +99,7 @@ droop and the crossover
 
 At 40 mA the converter runs in DCM, where the duty is 0.13 to 0.16 below the CCM duty at 125 mA, and with a 200 kHz crossover the linear loop alone would sag about 100 mV on the 40 to 125 mA step, against the specification's 60 mV (design review, first reading 1, hand estimate). droop compares fb with a 3 us copy of itself set 4.5 mV lower. While fb falls below that copy and also lies below 1.182 V, droop drives 0.31 uA across C1, into boost and out of the OTA's inverting node, so that vc climbs without a kick through R2. overshoot is its counterpart after a release: while fb stands 11 mV above its own copy and above 1.212 V, it takes 0.52 uA out of C1 the same way (overshoot_trip bench, tt, schematic). droop has its own trip pair, with an offset sigma of 0.671 mV over 30 samples (CI, droop_trip, schematic).
 
-With the first network's 200 kHz crossover the step took more than 10 us to recover and overshot once droop helped (design review, review of the first cut, 6). The loop now crosses at 441 to 499 kHz at 100 mA and at 38 to 51 kHz at 10 mA, with 46.8 to 53.4 deg at the worst load of each corner (model bench, every corner, schematic blocks on the extracted core). The second network, with both zeros near 125 kHz, had given only 39.9 to 44.9 deg at 10 mA, and the split zeros of the present one fixed that (design notes). The step deviates by 31.7 to 37.4 mV and recovers in 3.0 to 4.7 us (CI, load_step, extracted core), against the specification's 60 mV and 20 us.
+With the first network's 200 kHz crossover the step took more than 10 us to recover and overshot once droop helped (design review, review of the first cut, 6). The loop now crosses at 441 to 498 kHz in CCM at 100 and 125 mA and at 38 to 51 kHz at 10 mA, with 46.8 to 53.4 deg at the worst load of each corner (model bench, every corner, schematic blocks on the extracted core). The second network, with both zeros near 125 kHz, had given only 39.9 to 44.9 deg at 10 mA, and the split zeros of the present one fixed that (design notes). The step deviates by 31.2 to 35.4 mV and recovers in 2.8 to 3.8 us (CI, load_step, extracted core), against the specification's 60 mV and 20 us, but the slow tail that follows still moves Vout 3.2 to 17.2 mV in the 2 us up to 6 us after the step, against 2 mV planned (step_settle, pending list).
 
 Reference and start-up
 ----------------------

@@ -42,58 +42,66 @@ The power-up has not been run to the end with this order and the present compens
 
 ## Results
 
-The core is simulated from its extracted netlist in every bench that uses it (convert, light_load, load_step, model, startup, sawtooth and gm_drift); the other blocks are schematics. Every row comes from the clean-clone .ci/run of commit 0321664 on 2026-12-24 (`signoff run signoff/bodrail.toml`, verdict SIGNOFF PASS, every row met and the three planted faults caught). loop_phase_margin is the least margin of the averaged loop over 10, 40, 100 and 125 mA (model), and model_agreement the difference between the model's Vout at 100 mA and the transistor run of the same convert bench. A blank cell is a corner that the row does not take. Rows below the stretch rows are the project's own, from the block budgets of the plan.
+The core is simulated from its extracted netlist in every bench that uses it (convert, light_load, load_step, model, startup, sawtooth and gm_drift); the other blocks are schematics. Every row comes from the clean-clone .ci/run of commit f17df60 on 2026-12-25 (`signoff run signoff/bodrail.toml`, verdict SIGNOFF OPEN: every locked row met, the project's step_settle rows missed and listed in signoff/pending, and the three planted faults caught; signoff/core.toml SIGNOFF PASS). loop_phase_margin is the least margin of the averaged loop over 10, 40, 100 and 125 mA (model), and model_agreement the difference between the model's Vout at 100 mA and the transistor run of the same convert bench. A blank cell is a corner that the row does not take. Rows below the stretch rows are the project's own, from the block budgets of the plan.
 
 | Row | Limit | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
 | regulation_tt | 1.176 to 1.224 V | 1.2020 |  |  |  |
-| regulation | 1.176 to 1.224 V | 1.2020 | 1.1997 | 1.1983 | 1.2005 |
-| vout_40ma | 1.176 to 1.224 V | 1.2004 | 1.2013 | 1.1978 | 1.2006 |
-| vout_125ma | 1.176 to 1.224 V | 1.1996 | 1.1994 | 1.1976 | 1.1999 |
-| vout_40ma_mismatch | 1.176 to 1.224 V | 1.1968 to 1.2024 over 8 samples |  |  |  |
-| vout_125ma_mismatch | 1.176 to 1.224 V | 1.1967 to 1.2017 over 8 samples |  |  |  |
-| efficiency | at least 70 % | 91.32 | 90.60 | 92.45 | 90.94 |
-| switching_frequency | 3.2 to 4.8 MHz | 3.925 | 3.946 | 3.991 | 4.058 |
+| regulation | 1.176 to 1.224 V | 1.2020 | 1.1997 | 1.1978 | 1.2005 |
+| vout_40ma | 1.176 to 1.224 V | 1.2003 | 1.2016 | 1.1977 | 1.2005 |
+| vout_125ma | 1.176 to 1.224 V | 1.2058 | 1.2052 | 1.1978 | 1.2039 |
+| vout_40ma_mismatch | 1.176 to 1.224 V | 1.1971 to 1.2019 over 8 samples |  |  |  |
+| vout_125ma_mismatch | 1.176 to 1.224 V | 1.2009 to 1.2093 over 8 samples |  |  |  |
+| efficiency | at least 70 % | 91.22 | 90.58 | 92.42 | 90.98 |
+| switching_frequency | 3.2 to 4.8 MHz | 3.927 | 3.946 | 3.991 | 4.058 |
 | gm_drift | at most 500 ppm/C | 64.95 | 96.24 |  | 83.99 |
-| step_deviation | at most 60 mV | 32.39 | 37.37 | 35.73 | 31.65 |
-| step_recovery | at most 20 us | 3.57 | 4.28 | 4.69 | 3.04 |
-| reverse_current | at most 30 mA | 3.92 | 4.84 | 5.21 | 2.04 |
-| controller_current | at most 1 mA | 0.644 |  |  |  |
+| step_deviation | at most 60 mV | 31.18 | 35.40 | 34.60 | 31.43 |
+| step_recovery | at most 20 us | 3.29 | 3.76 | 3.71 | 2.81 |
+| reverse_current | at most 30 mA | 3.91 | 4.84 | 5.20 | 2.04 |
+| controller_current | at most 1 mA | 0.666 |  |  |  |
 | error_ota_offset | at most 1.5 mV | sigma 0.853 over 30 samples |  |  |  |
-| bias_startup | at least 1 uA | 10.09 | 11.16 | 6.89 | 9.07 |
+| bias_startup | at least 1 uA | 10.09 | 11.15 | 6.89 | 9.10 |
 | loop_phase_margin | at least 45 deg | 51.16 | 53.44 | 52.08 | 46.77 |
-| model_agreement | at most 6 mV | 1.84 | 0.39 | 1.78 | 0.31 |
+| model_agreement | at most 6 mV | 1.82 | 0.44 | 2.26 | 0.30 |
 | gm_drift_stretch (stretch) | at most 150 ppm/C | 64.95 | 96.24 |  | 83.99 |
-| efficiency_stretch (stretch) | at least 80 % | 91.32 |  |  |  |
+| efficiency_stretch (stretch) | at least 80 % | 91.22 |  |  |  |
+| step_settle | at most 2 mV | 3.21 | 14.07 | 17.15 | 6.37 |
+| step_settle_mismatch | at most 2 mV | 0.14 to 12.77 over 8 samples |  |  |  |
 | pwm_delay_low | at most 10 ns | 7.27 | 7.14 | 9.02 | 6.94 |
 | pwm_delay_high | at most 10 ns | 7.40 | 7.76 | 9.37 | 6.93 |
 | min_on_time | at most 20 ns | 12.59 | 16.32 | 14.70 | 9.85 |
 | dead_time_rise | 1 to 10 ns | 1.99 | 2.93 | 2.03 | 1.42 |
 | dead_time_fall | 1 to 10 ns | 1.49 | 1.89 | 1.47 | 1.24 |
-| sw_undershoot_fast | at most 1.5 ns | 0.90 |  |  | 0.67 |
+| sw_undershoot_fast | at most 1.5 ns | 0.91 |  |  | 0.67 |
 | sw_undershoot_slow | at most 3 ns |  | 1.30 | 0.98 |  |
 | gate_edge_pmos | at most 2 ns | 0.78 | 1.04 | 0.76 | 0.63 |
-| gate_edge_nmos | at most 2 ns | 0.71 | 0.92 | 0.74 | 0.56 |
+| gate_edge_nmos | at most 2 ns | 0.71 | 0.92 | 0.73 | 0.56 |
 | zcd_trip | 15 to 20 mA | 17.77 | 16.83 | 16.33 | 18.78 |
 | zcd_turn_off | at most 30 ns | 9.59 | 10.39 | 10.20 | 8.70 |
 | zcd_reverse_peak | at most 30 mA | 4.87 | 4.83 | 5.21 | 4.86 |
-| damper_off_while_switching | at most 10 uA | 1.53 | 1.00 | 1.25 | 2.29 |
-| damper_lead | at least 1 ns | 6.65 | 6.50 | 6.56 | 6.74 |
+| damper_off_while_switching | at most 10 uA | 1.53 | 1.00 | 1.25 | 2.28 |
+| damper_lead | at least 1 ns | 6.60 | 6.43 | 6.50 | 6.70 |
 | ring_peak | at most 0.3 V | 0.017 | 0.055 | 0.038 | 0.004 |
 | damper_loss | at most 0.5 mW | 0.158 | 0.129 | 0.135 | 0.201 |
 | error_ota_gain | at least 60 dB | 81.41 | 80.85 | 82.34 | 81.82 |
 | error_ota_swing_low | at most 0.4 V | 0.325 | 0.375 | 0.25 | 0.275 |
-| saw_reset | at most 10 ns | 6.83 | 7.85 | 8.08 | 6.31 |
+| saw_reset | at most 10 ns | 6.87 | 7.88 | 8.14 | 6.36 |
 | droop_trip_mv | 4 to 12 mV | 8.29 | 7.67 | 8.94 | 8.91 |
 | droop_trip_mv_mismatch | 4 to 12 mV | 7.09 to 9.47 over 30 samples |  |  |  |
-| droop_offset | sigma at most 1.5 mV | 0.671 over 30 samples |  |  |  |
+| droop_offset | sigma at most 1.5 mV | sigma 0.671 over 30 samples |  |  |  |
 | droop_gate | 1.176 to 1.188 V | 1.1821 | 1.1820 | 1.1820 | 1.1822 |
 | droop_gate_mismatch | 1.176 to 1.188 V | 1.180 to 1.184 over 30 samples |  |  |  |
-| droop_steady | at most 0.1 uA | 9.3e-05 | 3.6e-04 | 1.6e-04 | 5.7e-05 |
-| droop_steady_mismatch | at most 0.1 uA | 7.8e-05 to 2.3e-04 over 30 samples |  |  |  |
-| droop_release | at most 0.1 uA | 1.5e-05 | 2.5e-05 | 1.2e-05 | 1.1e-05 |
-| droop_release_mismatch | at most 0.1 uA | 1.2e-05 to 1.8e-05 over 30 samples |  |  |  |
+| droop_steady | at most 0.1 uA | 9.5e-05 | 3.7e-04 | 1.6e-04 | 5.8e-05 |
+| droop_steady_mismatch | at most 0.1 uA | 8.0e-05 to 2.3e-04 over 30 samples |  |  |  |
+| droop_release | at most 0.1 uA | 1.5e-05 | 2.6e-05 | 1.2e-05 | 1.1e-05 |
+| droop_release_mismatch | at most 0.1 uA | 1.3e-05 to 1.9e-05 over 30 samples |  |  |  |
 | droop_supply | at most 50 uA | 42.8 | 47.4 | 29.0 | 39.7 |
+| overshoot_steady | at most 0.1 uA | 3.0e-09 | 1.8e-07 | 9.6e-10 | 9.7e-10 |
+| overshoot_steady_mismatch | at most 0.1 uA | 2.9e-09 to 3.3e-09 over 30 samples |  |  |  |
+| overshoot_gate | 1.206 to 1.218 V | 1.2120 | 1.2114 | 1.2124 | 1.2123 |
+| overshoot_gate_mismatch | 1.206 to 1.218 V | 1.209 to 1.215 over 30 samples |  |  |  |
+| overshoot_current | 0.3 to 0.7 uA | 0.527 | 0.586 | 0.355 | 0.488 |
+| overshoot_supply | at most 40 uA | 22.7 | 25.1 | 15.4 | 21.2 |
 | por_release | 2.7 to 3.0 V | 2.886 | 2.955 | 2.949 | 2.767 |
 | por_release_delay | at most 10 us | 1.11 | 1.39 | 1.37 | 0.88 |
 | por_dip_fall | 2.45 to 2.75 V | 2.613 | 2.673 | 2.693 | 2.504 |
@@ -109,13 +117,13 @@ The switches and drivers sit at the rated lengths, but the power devices still s
 | of which above VIN (V) | 1.08 | 1.08 | 1.10 | 1.05 |
 | Largest VGD at 100 mA (V) | 4.16 | 3.96 | 3.86 | 4.46 |
 | of which above VIN (V) | 0.86 | 0.96 | 0.86 | 0.86 |
-| Largest VDS at 10 mA (V) | 4.07 | 3.77 | 3.82 | 4.37 |
+| Largest VDS at 10 mA (V) | 4.06 | 3.76 | 3.81 | 4.37 |
 | of which above VIN (V) | 0.76 | 0.76 | 0.81 | 0.77 |
 | Gate and driver outputs beyond the rails (V) | 0.08 | 0.10 | 0.07 | 0.06 |
 | sw below -0.5 V after the PMOS turn-off, 100 mA (ns) | 0.90 | 1.28 | 0.96 | 0.66 |
-| sw below -0.5 V after the PMOS turn-off, 10 mA (ns) | 0.66 | 1.03 | 0.75 | 0.47 |
+| sw below -0.5 V after the PMOS turn-off, 10 mA (ns) | 0.66 | 1.02 | 0.74 | 0.47 |
 | sw ring 30 ns after the zcd turn-off, 10 mA (V) | 0.020 | 0.057 | 0.041 | 0.007 |
-| ring_damper loss in its switch and resistor, 10 mA (pJ a cycle) | 12.8 | 12.4 | 14.4 | 14.6 |
+| ring_damper loss in its switch and resistor, 10 mA (pJ a cycle) | 12.8 | 12.4 | 14.4 | 14.7 |
 
 The gate and driver row is the largest of the power gates' VGS and the final drivers' outputs beyond pvin or pgnd. The damper's gate drive, about 30 pJ a cycle on the ring_damper bench, is part of the controller current.
 
@@ -125,13 +133,18 @@ The model bench fits the compensator's AC run at each corner and computes the av
 
 | Figure (model) | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|
-| Phase margin at 10 / 40 / 100 mA (deg) | 51.2 / 73.3 / 52.9 | 53.4 / 76.7 / 57.0 | 52.1 / 74.8 / 54.4 | 47.8 / 68.5 / 46.8 |
-| Crossover at 10 / 100 mA (kHz) | 44.2 / 470 | 38.0 / 498 | 37.6 / 483 | 50.6 / 441 |
-| Vout at 100 mA, model / transistors (V) | 1.2002 / 1.2020 | 1.2001 / 1.1997 | 1.2001 / 1.1983 | 1.2002 / 1.2005 |
-| Output noise, 10 Hz to 2 MHz (uV rms, estimate) | 62 | 66 | 52 | 59 |
+| Phase margin at 10 / 40 / 125 mA (deg) | 51.2 / 73.3 / 52.9 | 53.4 / 76.7 / 57.0 | 52.1 / 74.8 / 54.4 | 47.8 / 68.5 / 46.8 |
+| Mode boundary with the zcd's let-go (mA) | 101.1 | 94.7 | 93.8 | 102.3 |
+| Phase margin at 100 mA, mode from the boundary (deg) | 93.1 (DCM) | 57.0 (CCM) | 54.4 (CCM) | 86.9 (DCM) |
+| Phase margin at 100 mA, mode of convert's run (deg) | 52.9 (CCM) | 57.0 (CCM) | 54.4 (CCM) | 46.8 (CCM) |
+| Crossover at 10 / 125 mA (kHz) | 44.2 / 470 | 38.0 / 498 | 37.6 / 483 | 50.6 / 441 |
+| Vout at 100 mA, model / transistors (V) | 1.2002 / 1.2020 | 1.2001 / 1.1997 | 1.2001 / 1.1978 | 1.2002 / 1.2005 |
+| Step 40 to 125 mA: deviation (mV) / back in 1% (us) / settle (mV) | 29.1 / 2.51 / -0.66 | 31.1 / 2.88 / 2.40 | 31.1 / 2.78 / 1.39 | 27.2 / 2.18 / -2.24 |
+| Release 125 to 40 mA: peak / low (V) / back in 1% (us) | 1.2170 / 1.1974 / 2.92 | 1.2176 / 1.1978 / 4.05 | 1.2173 / 1.1979 / 4.06 | 1.2161 / 1.1971 / 2.24 |
+| Output noise at 100 mA, 10 Hz to 2 MHz (uV rms, estimate) | 40 (DCM) | 66 | 52 | 35 (DCM) |
 | Sawtooth drift, -40 to 105 C (ppm/C) | 130 | 92 | 92 | 184 |
 
-The 125 mA margin equals the 100 mA one to the first decimal, because the stage has a current-source load. The noise is an estimate from the compensator's .noise carried through the loop, since ngspice has no periodic noise analysis. The rppd resistors give 1.0 to 1.3% of the compensator's noise power. The Bode plot and the frequency against temperature are in the datasheet.
+The model bench has no transistor run, so it takes each load's mode from the boundary and prints it (dcm_10ma to dcm_125ma, with dcm_*_from_run at 0). convert's 100 mA run had no DCM cycle at any corner (dcm_cycles_pct 0), so the model that convert runs takes 100 mA as CCM and prints that mode and its margin (model_dcm_100ma, model_phase_margin_100ma_deg); the loop_phase_margin row is the least margin of the model bench over its four loads. The step and release are the averaged converter in time (model/transient.py), with droop and overshoot at their cells' currents and their trips as measured at tt; the settle is the change of the averaged Vout over the 2 us up to 6 us after the load change. The transistor runs of the same CI settled far worse after the step (3.21, 14.07, 17.15 and 6.37 mV, step_settle), and the release runs outside CI peaked 6 to 9 mV higher (load release below): the model leaves DCM sooner after the step and is better damped through the mode changes than the transistors (design notes, the model against the transistors). The noise is an estimate from the compensator's .noise carried through the loop, since ngspice has no periodic noise analysis; at tt and fast_cold it is taken in DCM, as the boundary gives there. The rppd resistors give 1.0 to 1.3% of the compensator's noise power. The Bode plot and the frequency against temperature are in the datasheet.
 
 The efficiency sweep at tt (`make efficiency`, extracted core, 2026-12-24, switching stage at rated lengths with ring_damper) gave 64.10, 80.64, 85.96, 89.90, 91.32 and 91.74% at 10, 25, 40, 70, 100 and 125 mA, with Vout between 1.1991 and 1.2020 V. The same sweep with the switches and drivers at minimum length had given 70.91, 84.95, 88.92, 91.69, 92.54 and 92.73%. The rated lengths cost 1.2 points at 100 mA and 6.8 points at 10 mA, where the larger gates' drive (94 pF against 53 pF at tt on the deadtime bench, 1.8 mW more at 4 MHz) weighs most against 12 mW out.
 
@@ -177,15 +190,16 @@ Every run comes back within 1% well inside 20 us, but every peak except fast_col
 
 ### CPU time
 
-CPU times are user plus system time on one thread for each run, as the converter benches print them (cpu_seconds) in the CI run of 0321664, with up to eight runs sharing eight cores. Each includes the trim search, the operating point and the first runs, and convert includes the model bench's block runs and the model, which it now makes before its converter run (about 60 s), so model_check and its four converter runs are gone.
+CPU times are user plus system time on one thread for each run, as the converter benches print them (cpu_seconds) in the clean-clone CI run of f17df60 on 2026-12-25, with up to eight runs sharing eight cores. Each includes the trim search, the operating point and the first runs, and convert includes the model bench's block runs and the model. Each run is cut to the settle window that its checks need (design notes, runs cut to their settle windows).
 
-| Bench (CI of 0321664) | tt | slow_hot | slow_cold | fast_cold | 8 samples at tt |
+| Bench (CI of f17df60) | tt | slow_hot | slow_cold | fast_cold | 8 samples at tt |
 |---|---|---|---|---|---|
-| convert, 100 mA, with the model (s) | 576 | 504 | 660 | 696 |  |
-| light_load, 10 mA, two first runs (s) | 854 | 712 | 1,001 | 968 |  |
-| load_step, 16 us (s) | 1,373 | 1,277 | 1,692 | 1,659 | 1,359 to 1,449 |
+| convert, 100 mA, 4.5 us, with the model (s) | 400 | 372 | 502 | 492 |  |
+| light_load, 10 mA, 4.0 us, two first runs (s) | 550 | 518 | 660 | 618 |  |
+| load_step, 9.5 us (s) | 689 | 658 | 895 | 909 | 682 to 815 |
+| Time points per simulated us, convert / light_load | 5,159 / 6,155 | 4,651 / 5,869 | 5,182 / 6,569 | 5,502 / 6,525 |  |
 
-In the CI run of 8cd2076 light_load took 1,109 to 1,581 s and load_step 1,330 to 1,823 s at the corners. ring_damper cut the time points of a 10 mA run from about 10,400 to 6,200 a microsecond at tt (design notes, time points before and after each change), while at 100 mA neither the damper nor the prompt NMOS turn-on moved the count much. Every converter run is still over the 4 minutes planned, and the 12 load_step runs alone take about 4.8 CPU hours, so CI is over its 150 CPU minutes (signoff/pending: converter_cpu, ci_cpu). The clean-clone .ci/run took 469 CPU minutes (28,061 s user and 86 s system) and 63.4 minutes of wall time on 8 cores, with the verdict SIGNOFF PASS for both configurations; an efficiency sweep outside CI shared the machine for its last 6 minutes.
+The clean-clone .ci/run of f17df60 took 257 CPU minutes (15,387 s user and 49 s system) and 34.4 minutes of wall time on 8 cores, against 469 CPU minutes and 63.4 minutes for the run of 0321664, whose load_step ran 16 us (1,277 to 1,692 s a run). The converter benches take 13,082 s of it: convert 1,767 s, light_load 2,346 s and load_step 8,969 s in its 12 runs. Every converter run is still over the 4 minutes planned, and CI is over its 150 CPU minutes (signoff/pending: converter_cpu, ci_cpu). The release runs outside CI took 1,118 to 1,485 s each (load release above).
 
 ## Layout
 
