@@ -91,7 +91,9 @@ BENCHES = {
     "load_step": {"load": [(0, 0.04), (3.5e-6, 0.04), (3.6e-6, 0.125)], "stop": 9.5e-6, "step": 3.5e-6},
     "light_load": {"load": [(0, 0.01)], "stop": 4e-6},
     # outside CI (runs/extra.toml): the release from 125 to 40 mA, and the power-up from a discharged
-    # output just after power-good, with vref ramped from 0.2 V by the host or present from the start
+    # output just after power-good, with vref ramped from 0.2 V by the host or present from the start.
+    # The release comes 1 us later than the step, because the 125 mA start at slow_cold had not settled by
+    # 3.5 us (3.55 mV in 2 us).
     "release": {"load": [(0, 0.125), (4.5e-6, 0.125), (4.6e-6, 0.04)], "stop": 16.5e-6, "step": 4.5e-6},
     "powerup": {"load": [(0, 0)], "stop": 35e-6, "discharged": True, "rload": 120, "vref": VREF_RAMP},
     "powerup_static": {"load": [(0, 0)], "stop": 12e-6, "discharged": True, "rload": 120},

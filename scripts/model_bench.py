@@ -33,7 +33,7 @@ NOISE_BAND = (10, 2e6)
 # so the inductor current stops short of the clock up to this much above the lossless boundary.
 ZCD_LET_GO = 6e-3
 
-# load step and release of the averaged converter, with droop's trip as the cell sets it
+# load step and release of the averaged converter, each with its loads before and after
 STEPS = {"step": (0.04, 0.125), "release": (0.125, 0.04)}
 STEP_AT = 6e-6
 STEP_RISE = 100e-9
@@ -200,10 +200,12 @@ def loop_figures(env, parts, modes=None):
         found[f"pole{index}_khz"] = abs(pole) / 2e3 / math.pi
 
     # each load in the mode that the transistors run, or else in the mode of the boundary
-    found["mode_boundary_ma"] = mode_boundary(vdd, frequency_at) * 1e3
+    boundary = mode_boundary(vdd, frequency_at)
+    found["mode_boundary_ma"] = boundary * 1e3
+    in_dcm = {load: modes.get(load, load < boundary) for load in LOADS}
     margins, bode = {}, {"frequency": frequency}
     for load in LOADS:
-        dcm = modes.get(load, load < mode_boundary(vdd, frequency_at))
+        dcm = in_dcm[load]
         gain_at = loop.loop_gain(s, compensator_at(s), modulator, stage(s, vdd, load, frequency_at, r_pmos, r_nmos, dcm))
         crossing, margin = loop.crossover(frequency, gain_at)
         name = f"{round(load * 1e3)}ma"
@@ -224,8 +226,7 @@ def loop_figures(env, parts, modes=None):
     # noise estimate through the loop at the check load
     noise_s = 2j * np.pi * block["noise_frequency"]
     noise_gain = loop.loop_gain(noise_s, compensator_at(noise_s), modulator,
-                                stage(noise_s, vdd, CHECK_LOAD, frequency_at, r_pmos, r_nmos,
-                                      modes.get(CHECK_LOAD, CHECK_LOAD < mode_boundary(vdd, frequency_at))))
+                                stage(noise_s, vdd, CHECK_LOAD, frequency_at, r_pmos, r_nmos, in_dcm[CHECK_LOAD]))
     found["noise_estimate_uv"] = loop.output_noise(block["noise_frequency"], block["input_noise"], noise_gain,
                                                    *NOISE_BAND) * 1e6
     found["rppd_noise_share_pct"] = block["rppd_share"] * 100
@@ -234,7 +235,7 @@ def loop_figures(env, parts, modes=None):
     runs = {}
     for kind, (first, last) in STEPS.items():
         runs[kind] = step_run(parts, vdd, first, last)
-        found |= step_figures(kind, runs[kind], first, last)
+        found |= step_figures(kind, runs[kind])
 
     # sawtooth over temperature at the corner's process and supply
     temps = sorted(saw)
@@ -263,7 +264,7 @@ def step_run(parts, vdd, first, last):
     return transient.simulate(stage_, modulator, compensator, injection, DROOP, load, STEP_AT + STEP_SPAN, VOUT)
 
 
-def step_figures(kind, run, first, last):
+def step_figures(kind, run):
     """Deviation, recovery into 1%, the settle check at SETTLE_AFTER and the peaks, as the converter bench
     takes them from its transistor run."""
     time, vout = run["time"], run["vout"]
