@@ -64,13 +64,14 @@ layout_png: layout
 JOBS ?= 4
 CORNERS := tt,slow_hot,slow_cold,fast_cold
 CROSSINGS := ff_hot_low,ss_bcs_hot,ff_wcs_cold
-BLOCK_BENCHES := startup gm_drift sawtooth ota_fc_ac droop_trip overshoot_trip pwm_comp zcd deadtime ring_damper
+BLOCK_BENCHES := startup softstart pgood gm_drift sawtooth ota_fc_ac droop_trip overshoot_trip pwm_comp zcd deadtime ring_damper
 
 release: extracted
 	signoff sim runs/extra.toml release --corner $(CORNERS) -j $(JOBS) --out build/release
 
 powerup: extracted
-	signoff sim runs/extra.toml powerup powerup_static --corner $(CORNERS) --samples 0 -j $(JOBS) --out build/powerup
+	signoff sim runs/extra.toml powerup_light powerup_heavy --corner $(CORNERS) --samples 0 -j $(JOBS) --out build/powerup
+	signoff sim runs/extra.toml restart --corner tt --samples 0 --out build/restart
 
 por_vref: extracted
 	signoff sim runs/extra.toml por_vref --corner $(CORNERS) --samples 0 --at vr=0.05,0.1,0.15,0.2 -j $(JOBS) --out build/por_vref
@@ -79,9 +80,9 @@ crossings: extracted
 	signoff sim runs/extra.toml $(BLOCK_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings
 
 # Datasheet plots (scripts/plots.py) from transistor runs kept out of CI. Only these targets need
-# matplotlib, which CI never installs (requirements-plots.txt). `make plots` redraws all five from
+# matplotlib, which CI never installs (requirements-plots.txt). `make plots` redraws all six from
 # the runs already in build/ and fails on a run that is missing.
-.PHONY: efficiency load_step_png startup_png model_png plots
+.PHONY: efficiency load_step_png startup_png model_png powerup_png plots
 EFFICIENCY_BENCHES := $(foreach load,10 25 40 70 100 125,efficiency_$(load)ma)
 
 efficiency: extracted
@@ -101,9 +102,14 @@ model_png: extracted
 	$(PYTHON) scripts/plots.py bode build/plots_model doc/bode.png
 	$(PYTHON) scripts/plots.py frequency build/plots_model doc/frequency_temperature.png
 
+# from the runs of make powerup
+powerup_png:
+	$(PYTHON) scripts/plots.py powerup build/powerup doc/powerup.png
+
 plots:
 	$(PYTHON) scripts/plots.py efficiency build/efficiency doc/efficiency.png
 	$(PYTHON) scripts/plots.py load_step build/plots_load_step doc/load_step.png
 	$(PYTHON) scripts/plots.py startup build/plots_startup doc/reference_startup.png
 	$(PYTHON) scripts/plots.py bode build/plots_model doc/bode.png
 	$(PYTHON) scripts/plots.py frequency build/plots_model doc/frequency_temperature.png
+	$(PYTHON) scripts/plots.py powerup build/powerup doc/powerup.png

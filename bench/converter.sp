@@ -1,7 +1,7 @@
 * bodrail converter bench, filled in by scripts/converter.py
 
 * supply, board wiring and input capacitors
-vin vsrc 0 {vdd}
+vin vsrc 0 @VIN@
 rsrc vsrc vbus 20m
 cin vbus cinr 10u
 rcin cinr cinl 5m

@@ -30,14 +30,14 @@ vp2 inp2 0 pwl(0 0.88 200n 0.88 201n 0.92 400n 0.92 401n 0.88)
 
 * each output loaded by the rst input of a pwm_latch, held reset by
 * por_n until 20 ns so that the operating point finds them defined
-xl1 avin 0 0 out1 por_n pwm1 pwm_latch
-xl2 avin 0 0 out2 por_n pwm2 pwm_latch
+xl1 avin 0 0 out1 por_n 0 pwm1 pwm_latch
+xl2 avin 0 0 out2 por_n 0 pwm2 pwm_latch
 vpor por_n 0 pwl(0 0 20n 0 21n {vdd})
 xw1 out1 0 cparasitic c=20f
 xw2 out2 0 cparasitic c=20f
 
 * minimum on-time: clk pulse, rst already high
-xl3 avin 0 clk3 avin por_n pwm3 pwm_latch
+xl3 avin 0 clk3 avin por_n 0 pwm3 pwm_latch
 vclk3 clk3 0 pulse(0 {vdd} 100n 0.5n 0.5n 5n 250n)
 xw3 pwm3 0 cparasitic c=20f
 

@@ -3,24 +3,24 @@
 
 * reference, sawtooth and power-on reset
 xcore avin agnd vref ftrim0 ftrim1 ftrim2 ramp clk ib_fc ib_pwm ib_zcd ib_droop bias_ok core
-xpor avin agnd bias_ok clk por_n por
+xpor avin agnd vref ib_droop bias_ok clk por_n por
 
-* error amplifier, with droop and overshoot acting on its integrator
-xcomp avin agnd fb vref vc ib_fc por_n boost sum compensator
+* soft start, with the hold of vc and the skip of the clock's set below the ramp valley
+xss avin agnd vref ib_droop por_n vc ss skip softstart
+
+* error amplifier, on the lower of vref and ss, with droop and overshoot acting on its integrator
+xcomp avin agnd fb vref ss vc ib_fc boost sum compensator
 xdroop avin agnd fb vref boost sum ib_droop droop
 xover avin agnd fb vref boost sum ib_droop overshoot
 
 * modulator and latches
 xpwm avin agnd ramp vc rst ib_pwm pwm_comp
-xpwml avin agnd clk rst por_n pwm pwm_latch
+xpwml avin agnd clk rst por_n skip pwm pwm_latch
 xzcd avin agnd pvin pgnd sw ib_zcd zc zcd
 xzcl avin agnd zc gp gn por_n hold zc_latch
 
-* power-good output, por_n buffered for the pin
-xpg1n pgb por_n agnd agnd sg13_hv_nmos w=1u l=0.45u ng=1
-xpg1p pgb por_n avin avin sg13_hv_pmos w=2u l=0.4u ng=1
-xpg2n pgood pgb agnd agnd sg13_hv_nmos w=4u l=0.45u ng=1
-xpg2p pgood pgb avin avin sg13_hv_pmos w=8u l=0.4u ng=1
+* power good, from fb once the soft start has passed vref
+xpg avin agnd fb vref ss ib_droop por_n pgood pgood
 
 * power path
 xdead avin agnd pwm hold gp gn sw dp dn deadtime
@@ -45,4 +45,6 @@ xw11 gn pgnd cparasitic c=300f
 xw12 sw pgnd cparasitic c=500f
 xw13 por_n agnd cparasitic c=40f
 xw14 fb agnd cparasitic c=100f
+xw15 ss agnd cparasitic c=30f
+xw16 skip agnd cparasitic c=20f
 .ends bodrail

@@ -1,5 +1,5 @@
 * PWM latch, set on the falling edge of clk, reset by rst after a blank
-.subckt pwm_latch avin agnd clk rst por_n pwm
+.subckt pwm_latch avin agnd clk rst por_n skip pwm
 
 * por = not por_n
 xn1 por por_n agnd agnd sg13_hv_nmos w=1u l=0.45u ng=1
@@ -13,13 +13,17 @@ xp3 c2 c1 avin avin sg13_hv_pmos w=2u l=1u ng=1
 xn4 c3 c2 agnd agnd sg13_hv_nmos w=1u l=1u ng=1
 xp4 c3 c2 avin avin sg13_hv_pmos w=2u l=1u ng=1
 
-* set = clk low and c3 still low and no por
+* set = clk low and c3 still low and no por and no skip
+* softstart raises skip while vc lies below the ramp valley. Without it the 12 ns reset blank
+* makes a pulse every cycle, which into an output near 0 V drives the inductor to about 240 mA.
 xn5 set clk agnd agnd sg13_hv_nmos w=1u l=0.45u ng=1
 xn6 set c3 agnd agnd sg13_hv_nmos w=1u l=0.45u ng=1
 xn7 set por agnd agnd sg13_hv_nmos w=1u l=0.45u ng=1
-xp5 s1 clk avin avin sg13_hv_pmos w=6u l=0.4u ng=1
-xp6 s2 c3 s1 avin sg13_hv_pmos w=6u l=0.4u ng=1
-xp7 set por s2 avin sg13_hv_pmos w=6u l=0.4u ng=1
+xn7s set skip agnd agnd sg13_hv_nmos w=1u l=0.45u ng=1
+xp5 s1 clk avin avin sg13_hv_pmos w=8u l=0.4u ng=1
+xp6 s2 c3 s1 avin sg13_hv_pmos w=8u l=0.4u ng=1
+xp7 s3 por s2 avin sg13_hv_pmos w=8u l=0.4u ng=1
+xp7s set skip s3 avin sg13_hv_pmos w=8u l=0.4u ng=1
 
 * blank: bx is held low while clk is high and recovers through the
 * rppd resistor after it falls; RC of 17 ns crosses mid supply at 12 ns

@@ -68,20 +68,20 @@ NODESET = {
 # hold on a capacitor's terminal moves its charge too.
 FREE = re.compile(r"vsrc|vbus|cinr|cinl|pvin|avf|avin|pgnd|agnd|vrs|vref|s[0-2]|ftrim[0-2]|swl|ld|.*\.(dt|1)")
 
-# The host's start-up order: vref waits at 0.2 V for power-good, because the sawtooth's thresholds follow vref
-# and por counts clock pulses (it stayed low with vref at 0.1 V at slow_hot). 1 us after power-good vref
-# rises at 30 mV/us to 0.54 V and then at 6 mV/us to 0.6 V. Vout rises at 60 mV/us, which takes 130 mA into
-# the 2.2 uF output capacitor, and the slow last 10% lets the loop's ramp lag die out: a single 20 us ramp
-# from 0 V overshot to 1.2248 V at tt.
-VREF_RAMP = "pwl(0 0.2 1u 0.2 12.33u 0.54 22.33u 0.6)"
-# The reference as the specification's bench gives it, and the load resistor of the power-up runs
+# The reference as the specification's bench gives it, and the load resistor where a bench has none
 VREF = "{0.6 + 0}"
 NO_LOAD = 1e9
+VIN = "{vdd}"
 
-# Nodes held at a discharged output, for the power-up: the divider, the compensator's capacitors and
-# vc (which por holds low until release) start at 0 V.
-DISCHARGED = {"vout": "0", "fb": "0", "xdut.xcomp.n3": "0", "xdut.sum": "0", "xdut.vc": "0", "xdut.boost": "0"}
+# The power-up as the specification's bench gives it: VIN from 0 V to the corner's value in 10 us, vref
+# static, every node discharged. The restart dips VIN to 2.0 V, so that avin (behind its 4.7 Ohm and 1 uF)
+# falls below the lockout.
+VIN_RAMP = "pwl(0 0 10u {vdd})"
+VIN_DIP = "pwl(0 {vdd} 2u {vdd} 5u 2.0 10u 2.0 13u {vdd})"
 
+# Power-up figures are read from means over this span, four periods, so that the ripple of the skipped
+# cycles at a low output is not taken for a fall
+POWERUP_SPAN = 1e-6
 # The core's nodes, which the corner's operating point solves itself; the first period at slow_cold ran
 # 25% long when they started from the typical solution.
 CORE = re.compile(r"xdut\.xcore\..*")
@@ -90,14 +90,16 @@ BENCHES = {
     "convert": {"load": [(0, 0.1)], "stop": 4.5e-6},
     "load_step": {"load": [(0, 0.04), (3.5e-6, 0.04), (3.6e-6, 0.125)], "stop": 9.5e-6, "step": 3.5e-6},
     "light_load": {"load": [(0, 0.01)], "stop": 4e-6},
-    # outside CI (runs/extra.toml): the release from 125 to 40 mA, and the power-up from a discharged
-    # output just after power-good, with vref ramped from 0.2 V by the host or present from the start.
+    # outside CI (runs/extra.toml): the release from 125 to 40 mA, the power-up from 0 V into 120 and 12 Ohm,
+    # and the restart after a VIN dip from steady regulation into 12 Ohm.
     # The release comes 1 us later than the step, because the 125 mA start at slow_cold had not settled by
     # 3.5 us (3.55 mV in 2 us).
     "release": {"load": [(0, 0.125), (4.5e-6, 0.125), (4.6e-6, 0.04)], "stop": 16.5e-6, "step": 4.5e-6},
-    "powerup": {"load": [(0, 0)], "stop": 35e-6, "discharged": True, "rload": 120, "vref": VREF_RAMP},
-    "powerup_static": {"load": [(0, 0)], "stop": 12e-6, "discharged": True, "rload": 120},
+    "powerup_light": {"load": [(0, 0)], "stop": 72e-6, "ramped": True, "rload": 120, "vin": VIN_RAMP},
+    "powerup_heavy": {"load": [(0, 0)], "stop": 72e-6, "ramped": True, "rload": 12, "vin": VIN_RAMP},
+    "restart": {"load": [(0, 0)], "stop": 62e-6, "held_load": 0.1, "rload": 12, "vin": VIN_DIP},
 }
+POWERUPS = ("powerup_light", "powerup_heavy", "restart")
 
 # A first short run finds the control voltage that the averaged duty misses by the modulator's delays,
 # because an error in the integrator's charge decays over tens of microseconds.
@@ -133,7 +135,8 @@ MEASURE_WINDOW = 2e-6
 # The damper's current is its rppd's body current, from mid to sw
 DAMPER_CURRENT = "@n.xdut.xdamp.xrd.nr1[ibody]"
 WAVES = ["v(vout)", "v(sw)", "v(fb)", "v(pvin)", "v(avin)", "v(pgnd)", "i(vipv)", "i(via)", "i(vil)", "i(vld)",
-         "v(xdut.vc)", "v(xdut.gp)", "v(xdut.gn)", "v(xdut.ramp)", "v(xdut.clk)",
+         "v(xdut.vc)", "v(xdut.gp)", "v(xdut.gn)", "v(xdut.ramp)", "v(xdut.clk)", "v(pgood)", "v(xdut.por_n)",
+         "v(xdut.ss)", "v(xdut.skip)",
          "v(xdut.xdamp.mid)", "v(xdut.xdamp.x)", DAMPER_CURRENT]
 
 
@@ -264,7 +267,7 @@ def circuit(code, load, bench=None):
     body = f'.include "{ROOT / "cells/bodrail.spice"}"\n' + (ROOT / "bench/converter.sp").read_text()
     values = {"B0": code & 1, "B1": code >> 1 & 1, "B2": code >> 2 & 1,
               "LOAD": " ".join(f"{time:g} {amps:g}" for time, amps in load),
-              "VREF": bench.get("vref", VREF), "RLOAD": f"{bench.get('rload', NO_LOAD):g}"}
+              "VREF": bench.get("vref", VREF), "RLOAD": f"{bench.get('rload', NO_LOAD):g}", "VIN": bench.get("vin", VIN)}
     for key, value in values.items():
         body = body.replace(f"@{key}@", str(value))
     return body
@@ -281,15 +284,12 @@ def operating_point(env, name, code, ramp):
     """Every node voltage of the typical corner at 27 C and 3.3 V, with the averaged start held."""
     bench = BENCHES[name]
     folder = Path(env["dir"])
-    vc = control_voltage(3.3, bench["load"][0][1], ramp)
+    vc = control_voltage(3.3, bench.get("held_load", bench["load"][0][1]), ramp)
     flat = flat_core(env["netlist"])
     holds = {core_nodes(node, flat): value for node, value in HOLD.items()}
     holds |= {"xdut.vc": f"{vc:.4f}", "xdut.boost": f"{vc:.4f}"}
-    if bench.get("discharged"):
-        holds |= DISCHARGED
-    else:
-        # the end of an off-time, as the run starts it (start_values)
-        holds["xdut.ramp"] = f"{start_ramp(ramp, vc):.4f}"
+    # the end of an off-time, as the run starts it (start_values)
+    holds["xdut.ramp"] = f"{start_ramp(ramp, vc):.4f}"
     nodeset = " ".join(f"v({core_nodes(node, flat)})={{{value}}}" for node, value in NODESET.items())
     deck = folder / f"{name}_op.sp"
     deck.write_text("\n".join([
@@ -618,14 +618,56 @@ def figures(name, waves, vdd):
         found[f"{kind}_recovery_us"] = measure.recovery(time, waves["v(vout)"], step, after, BAND * after) * 1e6
         if name == "release":
             found["vout_peak_v"] = float(np.max(waves["v(vout)"][time >= step]))
-    elif name in ("powerup", "powerup_static"):
-        found["vout_peak_v"] = float(np.max(waves["v(vout)"]))
-        found["il_peak_a"] = float(np.max(waves["i(vil)"]))
-        if name == "powerup":
-            settled(stop)
-            start, end = cycles(stop - MEASURE_WINDOW, stop)
-            found["vout_v"] = measure.average(time, waves["v(vout)"], start, end)
-        found |= stress(waves, time[0], time[-1])
+    elif name in POWERUPS:
+        found |= powerup_figures(waves, bench)
+        settled(stop, judged=False)
+        start, end = cycles(stop - MEASURE_WINDOW, stop)
+        found["vout_v"] = measure.average(time, waves["v(vout)"], start, end)
+        found["powerup_settle_mv"] = abs(found["settle_vout_mv"][-1])
+        found |= stress(waves, found["release_us"] * 1e-6, time[-1])
+    return found
+
+
+def powerup_figures(waves, bench):
+    """Release, switches before it, rise, monotonic rise, peaks and pgood of a power-up or restart.
+
+    The release is por_n's last rise through half of avin. The power gates must stay off until then, from the
+    start of a power-up or from por_n's fall in a restart. The rise and its falls are read on means over
+    POWERUP_SPAN from the release on.
+    """
+    time, vout, avin = waves["time"], waves["v(vout)"], waves["v(avin)"]
+    releases = measure.crossings(time, waves["v(xdut.por_n)"] - avin / 2, 0.0, "rise")
+    if len(releases) == 0:
+        raise BenchError("por_n never rose: no release")
+    release = float(releases[-1])
+    held = time < release
+    if not bench.get("ramped"):
+        falls = measure.crossings(time, waves["v(xdut.por_n)"] - avin / 2, 0.0, "fall")
+        falls = falls[falls < release]
+        if len(falls) == 0:
+            raise BenchError("por_n never fell before its release: no restart")
+        held &= time >= falls[-1]
+    found = {"release_us": release * 1e6,
+             "gate_before_release_v": max(float(np.max((waves["v(pvin)"] - waves["v(xdut.gp)"])[held])),
+                                          float(np.max((waves["v(xdut.gn)"] - waves["v(pgnd)"])[held])))}
+    load = VOUT / bench["rload"]
+    after = time >= release
+    found["vout_peak_v"] = float(np.max(vout[after]))
+    found["il_peak_a"] = float(np.max(waves["i(vil)"][after]))
+    found["il_over_load_ma"] = (found["il_peak_a"] - load) * 1e3
+    means, ends = measure.window_means(time, vout, release, time[-1], POWERUP_SPAN)
+    found["vout_fall_mv"] = measure.largest_fall(means) * 1e3
+    up = np.nonzero(means >= VOUT * (1 - BAND))[0]
+    if len(up) == 0:
+        raise BenchError(f"Vout never reached {VOUT * (1 - BAND):g} V after the release")
+    found["rise_us"] = (ends[up[0]] - release) * 1e6
+    pgood = measure.crossings(time, waves["v(pgood)"] - avin / 2, 0.0, "rise")
+    pgood = pgood[pgood > release]
+    if len(pgood) == 0:
+        raise BenchError("pgood never rose after the release")
+    found["pgood_us"] = float(pgood[0]) * 1e6
+    found["pgood_after_release_us"] = (pgood[0] - release) * 1e6
+    found["pgood_vout_v"] = float(np.interp(pgood[0], ends, means))
     return found
 
 
@@ -639,18 +681,22 @@ def run(name, env, load=None, trim=None, since=None):
         raise BenchError(f"no converter bench {name!r}: one of {', '.join(BENCHES)}")
     bench = BENCHES[name]
     if load is not None:
-        if len(bench["load"]) != 1 or bench.get("discharged") or not 0 < load <= 0.2:
+        if len(bench["load"]) != 1 or name in POWERUPS or not 0 < load <= 0.2:
             raise BenchError(f"{name} takes no load of {load!r} A: a steady bench and 0 to 0.2 A")
         # every step below reads the bench from BENCHES, and this process runs one bench only
         bench = BENCHES[name] = bench | {"load": [(0, load)]}
     before = since or os.times()
     code, fsw, ramp = trim or trim_search(env)
-    held = operating_point(env, name, code, ramp)
-    if bench.get("discharged"):
-        # just after power-good: both switches off, the ramp at its valley
-        vc, probes = 0.0, 0
-        start = held | {"xdut.ramp": f"{ramp[0]:.4f}"}
+    if bench.get("ramped"):
+        # VIN starts at 0 V, so the operating point is every node at 0 V
+        vc, probes, start = 0.0, 0, {"vout": "0"}
+    elif name == "restart":
+        # regulating before the dip; the start needs no first run, because the dip takes por down
+        held = operating_point(env, name, code, ramp)
+        vc, probes = control_voltage(float(env["vdd"]), bench["held_load"], ramp), 0
+        start = start_values(held, ramp, vc, VOUT)
     else:
+        held = operating_point(env, name, code, ramp)
         vc, levels, probes = settled_start(env, name, code, ramp, held)
         start = start_values(held, levels, vc, VOUT)
     waves, attempt = transient(env, name, name, code, bench["load"], start, bench["stop"])

@@ -168,6 +168,23 @@ def recovery(time, value, start, target, band):
     return float(time[after][last + 1] - start)
 
 
+def window_means(time, value, start, stop, span):
+    """Means of value over consecutive windows of span from start, and the end of each window."""
+    count = int((stop - start) / span + 1e-9)
+    if count < 1:
+        raise WaveError(f"no window of {span:g} s between {start:g} and {stop:g} s")
+    ends = start + span * np.arange(1, count + 1)
+    return np.array([average(time, value, end - span, end) for end in ends]), ends
+
+
+def largest_fall(values):
+    """Largest drop of a sequence below the highest value before it, zero for one that never falls."""
+    values = np.asarray(values, dtype=float)
+    if len(values) == 0 or not np.all(np.isfinite(values)):
+        raise WaveError("no finite values to find a fall in")
+    return float(np.max(np.maximum.accumulate(values) - values))
+
+
 def reverse_peak(current):
     """Largest current against the forward direction, as a magnitude, zero if there is none."""
     return max(0.0, -float(np.min(current)))

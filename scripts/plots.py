@@ -293,8 +293,37 @@ def frequency_plot(out, png, corners=("tt", "slow_hot", "fast_cold")):
     save(figure, png, f"{out}/spec/model")
 
 
+def powerup_plot(out, png):
+    """Vout, ss, pgood and the inductor current of the power-up into 120 and 12 Ohm at tt."""
+    figure, (upper, lower) = new_figure(2)
+    for bench, color, label in (("powerup_light", "tab:blue", "120 Ohm"), ("powerup_heavy", "tab:red", "12 Ohm")):
+        folder = run_folder(out, bench)
+        check_extracted(folder)
+        printed = read_figures(run_log(folder), ["release_us", "rise_us", "pgood_us", "vout_peak_v"])
+        waves = read_run_waves(folder, f"{bench}_waves.txt", ["v(vout)", "v(pgood)", "v(xdut.ss)", "i(vil)"])
+        time = waves["time"] * 1e6
+        upper.plot(time, waves["v(vout)"], color=color, linewidth=0.8,
+                   label=f"Vout, {label}: up {printed['rise_us']:.1f} us after release, peak {printed['vout_peak_v']:.4f} V")
+        upper.axvline(printed["pgood_us"], color=color, linestyle=":", linewidth=0.8)
+        lower.plot(time, waves["i(vil)"] * 1e3, color=color, linewidth=0.4, label=f"Inductor, {label}")
+    upper.plot(time, 2 * waves["v(xdut.ss)"], color="gray", linewidth=0.8, label="2 ss (12 Ohm run)")
+    upper.axvline(printed["release_us"], color="black", linestyle="--", linewidth=0.8)
+    upper.set_ylim(-0.05, 1.35)
+    upper.set_ylabel("Voltage (V)")
+    upper.legend(loc="lower right", fontsize=7)
+    upper.set_title("Power-up at tt, VIN 0 to 3.3 V in 10 us, vref static, extracted core\n"
+                    "dashed: por release, dotted: pgood", fontsize=9)
+    lower.set_ylabel("Current (mA)")
+    lower.set_xlabel("Time (us)")
+    lower.legend(loc="upper left", fontsize=8)
+    for axes in (upper, lower):
+        axes.grid(True, alpha=0.3)
+    lower.set_xlim(time[0], time[-1])
+    save(figure, png, f"{out}/spec/powerup_*/tt")
+
+
 PLOTS = {"efficiency": efficiency_plot, "load_step": load_step_plot, "startup": startup_plot, "bode": bode_plot,
-         "frequency": frequency_plot}
+         "frequency": frequency_plot, "powerup": powerup_plot}
 
 
 def main(arguments):

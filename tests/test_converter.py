@@ -279,21 +279,78 @@ def test_load_step_not_settled_before_the_step_fails():
         converter.figures("load_step", waves, 3.3)
 
 
-def test_powerup_static_gives_the_peaks_without_a_settle_check():
-    waves = step_waves(12e-6, 1e-6, 1.2, 1.2, 0.35, tau=3e-6)
-    waves["v(vout)"][waves["time"] < 1e-6] = 0.0
-    waves["i(vil)"] = np.where(waves["time"] < 2e-6, 2.3 * waves["time"] / 2e-6, 0.0)
-    found = converter.figures("powerup_static", waves, 3.3)
-    assert found["vout_peak_v"] == pytest.approx(1.55, abs=1e-3)
-    assert found["il_peak_a"] == pytest.approx(2.3, abs=0.01)
-    assert "vout_v" not in found
+def powerup_waves(stop=72e-6, release=10e-6, pgood=55e-6, dip=None):
+    """A power-up into 12 Ohm: por_n up at release, Vout ramped from 0 V at release to 1.2 V 40 us later,
+    pgood up at pgood, the inductor peaking at 0.26 A at 20 us and the PMOS gate 0.3 V below pvin at 5 us.
+    dip, a (start, end) pair, takes 50 mV off Vout between them."""
+    waves = step_waves(stop, 0.0, 1.2, 1.2, 0.0)
+    time = waves["time"]
+    waves["v(vout)"] = np.clip((time - release) / 40e-6, 0.0, 1.0) * 1.2
+    if dip:
+        waves["v(vout)"] = waves["v(vout)"] - np.where((time >= dip[0]) & (time < dip[1]), 0.05, 0.0)
+    waves["v(avin)"] = 3.3 + 0 * time
+    waves["v(xdut.por_n)"] = np.where(time >= release, 3.3, 0.0)
+    waves["v(pgood)"] = np.where(time >= pgood, 3.3, 0.0)
+    waves["i(vil)"] = np.where(np.abs(time - 20e-6) < 1e-9, 0.26, 0.1)
+    waves["v(xdut.gp)"] = np.where(time < release, 3.3, waves["v(xdut.gp)"])
+    waves["v(xdut.gp)"][np.abs(time - 5e-6) < 1e-9] = 3.0
+    return waves
 
 
-def test_powerup_decks_carry_the_ramp_and_the_load_resistor():
-    ramped = converter.circuit(4, [(0, 0)], converter.BENCHES["powerup"])
+def test_powerup_figures_read_release_rise_and_pgood():
+    found = converter.figures("powerup_heavy", powerup_waves(), 3.3)
+    assert found["release_us"] == pytest.approx(10, abs=0.01)
+    assert found["gate_before_release_v"] == pytest.approx(0.3, abs=1e-3)
+    assert found["il_peak_a"] == pytest.approx(0.26, abs=1e-4)
+    assert found["il_over_load_ma"] == pytest.approx(160, abs=0.1)
+    # the first 1 us mean at or above 1.188 V ends 41 us after the release
+    assert found["rise_us"] == pytest.approx(41, abs=0.01)
+    assert found["vout_fall_mv"] == pytest.approx(0, abs=1e-3)
+    assert found["pgood_us"] == pytest.approx(55, abs=0.01)
+    assert found["pgood_after_release_us"] == pytest.approx(45, abs=0.01)
+    assert found["pgood_vout_v"] == pytest.approx(1.2, abs=1e-3)
+    assert found["vout_v"] == pytest.approx(1.2, abs=1e-4)
+
+
+def test_powerup_fall_is_the_drop_below_the_highest_mean():
+    # a 50 mV dip for 2 us on a 30 mV/us ramp leaves one mean 20 mV under the one before it
+    found = converter.figures("powerup_heavy", powerup_waves(dip=(30e-6, 32e-6)), 3.3)
+    assert found["vout_fall_mv"] == pytest.approx(20, abs=0.5)
+
+
+def test_restart_judges_the_gates_from_the_fall_of_por_n():
+    waves = powerup_waves(stop=62e-6, release=12e-6)
+    time = waves["time"]
+    waves["v(xdut.por_n)"] = np.where((time >= 4e-6) & (time < 12e-6), 0.0, 3.3)
+    # regulating before the dip, the PMOS is on; only the 0.3 V at 5 us falls while por_n is low
+    waves["v(xdut.gp)"] = np.where(time < 4e-6, 0.0, waves["v(xdut.gp)"])
+    waves["v(pgood)"] = np.where((time >= 4e-6) & (time < 55e-6), 0.0, 3.3)
+    found = converter.figures("restart", waves, 3.3)
+    assert found["release_us"] == pytest.approx(12, abs=0.01)
+    assert found["gate_before_release_v"] == pytest.approx(0.3, abs=1e-3)
+    assert found["pgood_us"] == pytest.approx(55, abs=0.01)
+
+
+@pytest.mark.parametrize("node, match", [("v(xdut.por_n)", "no release"), ("v(pgood)", "pgood never rose")])
+def test_powerup_without_release_or_pgood_fails(node, match):
+    waves = powerup_waves()
+    waves[node] = 0 * waves["time"]
+    with pytest.raises(converter.BenchError, match=match):
+        converter.figures("powerup_light", waves, 3.3)
+
+
+def test_restart_without_a_fall_of_por_n_fails():
+    waves = powerup_waves(stop=62e-6)
+    with pytest.raises(converter.BenchError, match="no restart"):
+        converter.figures("restart", waves, 3.3)
+
+
+def test_powerup_decks_carry_the_vin_ramp_and_the_load_resistor():
+    ramped = converter.circuit(4, [(0, 0)], converter.BENCHES["powerup_light"])
     plain = converter.circuit(4, [(0, 0.1)], converter.BENCHES["convert"])
-    assert f"vvr vrs 0 {converter.VREF_RAMP}" in ramped and "rload ld 0 120\n" in ramped
-    assert "vvr vrs 0 {0.6 + 0}" in plain and "rload ld 0 1e+09\n" in plain
+    assert f"vin vsrc 0 {converter.VIN_RAMP}" in ramped and "rload ld 0 120\n" in ramped
+    assert "vvr vrs 0 {0.6 + 0}" in ramped
+    assert "vin vsrc 0 {vdd}" in plain and "rload ld 0 1e+09\n" in plain
 
 
 def test_corner_ramp_takes_the_last_cycles():
@@ -309,7 +366,7 @@ def test_corner_ramp_of_a_short_run_fails():
         converter.corner_ramp({"time": time, "v(xdut.ramp)": 0 * time})
 
 
-@pytest.mark.parametrize("name, load", [("load_step", 0.05), ("powerup", 0.05), ("convert", 0.0), ("convert", 0.5)])
+@pytest.mark.parametrize("name, load", [("load_step", 0.05), ("powerup_light", 0.05), ("convert", 0.0), ("convert", 0.5)])
 def test_load_override_only_for_a_steady_bench(name, load):
     with pytest.raises(converter.BenchError, match="takes no load"):
         converter.run(name, {}, load)

@@ -255,3 +255,28 @@ def test_ring_peak_without_a_window_fails():
     time = np.arange(0, 100e-9, 0.1e-9)
     with pytest.raises(measure.WaveError, match="no off edge"):
         measure.ring_peak(time, 0 * time, np.array([20e-9]), np.array([40e-9]), 30e-9)
+
+
+def test_window_means_of_a_ramp_are_its_midpoints():
+    time = np.linspace(0, 4e-6, 4001)
+    means, ends = measure.window_means(time, 2e5 * time, 0.0, 4e-6, 1e-6)
+    assert ends == pytest.approx([1e-6, 2e-6, 3e-6, 4e-6])
+    assert means == pytest.approx([0.1, 0.3, 0.5, 0.7], abs=1e-6)
+
+
+def test_window_means_need_one_whole_window():
+    time = np.linspace(0, 1e-6, 101)
+    with pytest.raises(measure.WaveError, match="no window"):
+        measure.window_means(time, time, 0.0, 0.5e-6, 1e-6)
+
+
+@pytest.mark.parametrize("values, fall", [([0.1, 0.5, 0.3, 0.6], 0.2), ([0.6, 0.3, 0.5, 0.1], 0.5),
+                                          ([0.1, 0.2, 0.3], 0.0)])
+def test_largest_fall_is_taken_from_the_highest_before(values, fall):
+    assert measure.largest_fall(values) == pytest.approx(fall)
+
+
+@pytest.mark.parametrize("values", [[], [0.1, float("nan")]])
+def test_largest_fall_of_nothing_fails(values):
+    with pytest.raises(measure.WaveError, match="no finite values"):
+        measure.largest_fall(values)
