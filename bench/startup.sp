@@ -8,14 +8,14 @@ vref vref 0 {0.6 + 0}
 xcore avin 0 vref 0 0 avin ramp clk ib_fc ib_pwm ib_zcd ib_droop bias_ok core
 
 * por has its own source of the same VIN, so that its current can be read
-xpor apor 0 bias_ok clk por_n por
+xpor apor 0 vref ib_droop bias_ok clk por_n por
 
-* consumers' bias diodes
+* consumers' bias diodes, droop's own on ib_droop, which por mirrors
 vfc ib_fc dfc 0
 xdfc dfc dfc avin avin sg13_hv_pmos w=16u l=2u ng=4
 xdpwm ib_pwm ib_pwm avin avin sg13_hv_pmos w=16u l=2u ng=4
 xdzcd ib_zcd ib_zcd avin avin sg13_hv_pmos w=16u l=2u ng=4
-xddr ib_droop ib_droop avin avin sg13_hv_pmos w=16u l=2u ng=4
+xddr ib_droop ib_droop avin avin sg13_hv_pmos w=4u l=2u ng=1
 
 * next stages: pwm_comp on ramp, pwm_latch and por on clk
 cramp ramp 0 30f
@@ -117,6 +117,12 @@ end
 if vback > 0
   let por_dip_release_v = vback
   print por_dip_release_v
+end
+
+* lockout hysteresis, the dip's return against its fall
+if vback > 0 and vfall > 0
+  let por_hysteresis_v = vback - vfall
+  print por_hysteresis_v
 end
 
 * the later release after VIN crosses 3.0 V, printed only if both ramps released

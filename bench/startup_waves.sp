@@ -6,14 +6,14 @@ va avin 0 pwl 0 0 {tramp} {vdd}
 vpor apor 0 pwl 0 0 {tramp} {vdd}
 vref vref 0 {0.6 + 0}
 xcore avin 0 vref 0 0 avin ramp clk ib_fc ib_pwm ib_zcd ib_droop bias_ok core
-xpor apor 0 bias_ok clk por_n por
+xpor apor 0 vref ib_droop bias_ok clk por_n por
 
-* consumers' bias diodes
+* consumers' bias diodes, droop's own on ib_droop, which por mirrors
 vfc ib_fc dfc 0
 xdfc dfc dfc avin avin sg13_hv_pmos w=16u l=2u ng=4
 xdpwm ib_pwm ib_pwm avin avin sg13_hv_pmos w=16u l=2u ng=4
 xdzcd ib_zcd ib_zcd avin avin sg13_hv_pmos w=16u l=2u ng=4
-xddr ib_droop ib_droop avin avin sg13_hv_pmos w=16u l=2u ng=4
+xddr ib_droop ib_droop avin avin sg13_hv_pmos w=4u l=2u ng=1
 
 * next stages
 cramp ramp 0 30f

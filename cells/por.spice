@@ -1,5 +1,5 @@
 * Power-on reset, released after a few clk pulses once bias_ok is high and avin is above its lockout
-.subckt por avin agnd bias_ok clk por_n
+.subckt por avin agnd vref ib bias_ok clk por_n
 
 * input inverters
 xmcn clkb clk agnd agnd sg13_hv_nmos w=1u l=0.45u ng=1
@@ -24,29 +24,41 @@ xm1n m1 n2 agnd agnd sg13_hv_nmos w=1u l=0.45u ng=1
 xm1p m1 n2 avin avin sg13_hv_pmos w=2u l=0.4u ng=1
 xmfb n2 m1 avin avin sg13_hv_pmos w=0.5u l=4u ng=1
 
-* undervoltage lockout
-* The sense PMOS xps compares a fixed fraction of avin with its own Vsg at a current
-* of (avin - Vgs)/R, mirrored from xnr. Both move the trip the same way over process,
-* so the rising trip spreads from 2.74 V (fast_cold) to 2.93 V (slow_hot), tt 2.86 V.
-* It sits that low because the slow corners run at exactly 3.0 V, and a 100 us ramp
-* adds about 30 mV of lag. The lengths give 500 kOhm and 1 MOhm.
-xrl avin nr agnd rppd w=1u l=1894u b=0
-xnr nr nr agnd agnd sg13_hv_nmos w=2u l=16u ng=1
-xnm sd nr agnd agnd sg13_hv_nmos w=2u l=16u ng=1
-xps sd tap avin avin sg13_hv_pmos w=8u l=16u ng=1
-xrt avin tap agnd rppd w=1u l=1789u b=0
-xrb tap h agnd rppd w=1u l=1819u b=0
-xrh h agnd agnd rppd w=1u l=184u b=0
+* lockout divider
+* tap reaches vref at avin = 2.85 V while xsw shorts xrh, and at 2.65 V once it is open.
+* Only ratios of one rppd enter, so the trips hold over process and temperature.
+xrt avin tap agnd rppd w=1u l=4400u b=0
+xrb tap h agnd rppd w=1u l=1173u b=0
+xrh h agnd agnd rppd w=1u l=114u b=0
 
-* hysteresis, about 200 mV
-* Once avin is good, xsw shorts xrh, so tap drops and the sense holds down to about 2.65 V.
-xsw h okv agnd agnd sg13_hv_nmos w=1u l=1u ng=1
+* hysteresis
+* xsw carries the divider's 2 uA, so its few hundred Ohm move the trip by under 1 mV.
+xsw h uv agnd agnd sg13_hv_nmos w=2u l=0.45u ng=1
 
-* long first inverter, since sd moves slowly on a slow VIN ramp
-xi1n uv sd agnd agnd sg13_hv_nmos w=1u l=2u ng=1
-xi1p uv sd avin avin sg13_hv_pmos w=2u l=2u ng=1
-xi2n okv uv agnd agnd sg13_hv_nmos w=1u l=0.45u ng=1
-xi2p okv uv avin avin sg13_hv_pmos w=2u l=0.4u ng=1
+* lockout comparator, o high while tap is above vref
+* The tail is half of droop's diode, 5 uA at tt. The pair and its load are large so that
+* the input offset stays near 1 mV sigma, about 5 mV at avin through the divider.
+xmtl tail ib avin avin sg13_hv_pmos w=2u l=2u ng=1
+xmp1 d tap tail tail sg13_hv_pmos w=32u l=4u ng=4
+xmp2 o vref tail tail sg13_hv_pmos w=32u l=4u ng=4
+xmn1 d d agnd agnd sg13_hv_nmos w=12u l=12u ng=2
+xmn2 o d agnd agnd sg13_hv_nmos w=12u l=12u ng=2
+
+* gain stage, g low while avin is good
+* The load's 2.5 uA and the NMOS at the mirror's current density put the switching
+* point near o at balance.
+xmgl g ib avin avin sg13_hv_pmos w=1u l=2u ng=1
+xmgn g o agnd agnd sg13_hv_nmos w=2u l=2u ng=1
+
+* unbiased while bias_ok is low, so held at undervoltage
+xmoh o okb agnd agnd sg13_hv_nmos w=1u l=0.45u ng=1
+xmgh g bias_ok avin avin sg13_hv_pmos w=1u l=0.4u ng=1
+
+* squaring inverters, uv high below the lockout
+xi1n okv g agnd agnd sg13_hv_nmos w=1u l=0.45u ng=1
+xi1p okv g avin avin sg13_hv_pmos w=2u l=0.4u ng=1
+xi2n uv okv agnd agnd sg13_hv_nmos w=1u l=0.45u ng=1
+xi2p uv okv avin avin sg13_hv_pmos w=2u l=0.4u ng=1
 
 * output, por_n = count done and avin good
 * A dip below the lockout pulls por_n low without a new count, as long as bias_ok stays high.
@@ -58,6 +70,7 @@ xm2q por_n uv pu avin sg13_hv_pmos w=8u l=0.4u ng=1
 * wiring
 xcw1 n2 agnd cparasitic c=5f
 xcw2 por_n agnd cparasitic c=10f
-xcw3 sd agnd cparasitic c=5f
+xcw3 o agnd cparasitic c=5f
 xcw4 tap agnd cparasitic c=10f
+xcw5 g agnd cparasitic c=5f
 .ends por

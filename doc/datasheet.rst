@@ -426,6 +426,6 @@ The items below are open in the project's list of unmet figures. The crossings a
 - The power-up with vref waiting at 0.2 V has not given a figure with the present compensator: a run at tt did not finish within the bench's 60 minutes on a shared machine (``make powerup``, 2026-12-24). The runs of the second cut, with vref ramped from 0 V after a release that the run assumed, peaked at 1.2102 V (tt), 1.2139 V (slow_hot) and 1.2135 V (slow_cold) but did not settle within 35 us, the fast_cold run did not finish, and the first pulses took 0.92 to 1.26 A, because vc starts from the por clamp below the ramp valley.
 - After the 40 to 125 mA step the cycle-averaged Vout still moves 3.2 mV (tt), 14.1 mV (slow_hot), 17.2 mV (slow_cold) and 6.4 mV (fast_cold) in the 2 us up to 6 us after the step, against 2 mV planned, and up to 12.8 mV over the 8 mismatch samples at tt (CI of f17df60, load_step, extracted core). The step's deviation and recovery are met.
 - After a release from 125 to 40 mA, Vout peaks at 1.2245 V (tt), 1.2254 V (slow_hot) and 1.2265 V (slow_cold), above the 1.224 V top of the regulation band, and at 1.2221 V at fast_cold. It comes back within 1% after 5.0 to 9.0 us, but first falls to 1.1756 to 1.1847 V, and has not settled 12 us after the release (``make release``, extracted core, 2026-12-24; README, load release). The release was not run over mismatch.
-- por releases at 2.68 V at ff_hot_low and 2.61 V at ff_wcs_cold, below the 2.7 V floor, and never releases at ss_bcs_hot with VIN at 3.0 V, so a die at that crossing would not start at the bottom of the supply range (``make crossings``).
 - The zcd trips at 14.4 mA at ff_wcs_cold and 22.7 mA at ss_bcs_hot against 15 to 20 mA (zcd bench at the crossings, 2026-12-24). A 20-sample mismatch run of the zcd bench at tt gave a trip sigma of 3.7 mA, so the window holds in about half the dies (schematic). The light_load bench was not run at the crossings or over mismatch, so the reverse current there is not known.
 - ota_fc keeps 60 dB of gain only down to 0.425 V at ss_bcs_hot, against 0.4 V planned (``make crossings``).
+- The lockout compares a tap of avin with vref, so while the host holds vref at 0.2 V it would rise near 0.95 V instead of 2.85 V (divider ratio, not simulated). Until the on-chip soft start lets vref stand at 0.6 V from power-up, only bias_ok and the clock count hold the switches off during that wait.

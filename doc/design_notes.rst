@@ -373,3 +373,78 @@ Runs cut to their settle windows
 
 The mode at 100 mA
    The model's boundary with the zcd's let-go (101 mA at tt) puts 100 mA in DCM at tt and fast_cold, where the phase margin would read 93 and 87 deg, while in the CI run of f17df60 none of the PMOS turn-ons of convert's 100 mA run at any corner came after an early NMOS turn-off (dcm_cycles_pct 0): with the switches at the rated lengths the zcd no longer lets go before the clock at 100 mA. convert now hands its run's mode to the model, which gives 52.9, 57.0, 54.4 and 46.8 deg at 100 mA in CCM (model_phase_margin_100ma_deg; tt, slow_hot, slow_cold, fast_cold), and the model bench, which has no run, prints the mode that the boundary gives (dcm_100ma, with dcm_100ma_from_run 0).
+
+Fifth cut: the lockout against vref
+-----------------------------------
+
+The runs below are `signoff sim` runs of the startup bench on 2026-12-25, por as a schematic and the core extracted, at the four corners and, from runs/extra.toml, at the three crossings.
+
+Lockout that moved with the passives
+   The first lockout compared a fraction of avin with a PMOS Vsg at a current of (avin - Vgs)/R, and rppd moves that current against the transistors. It released at 2.68 V at ff_hot_low and 2.61 V at ff_wcs_cold and never at ss_bcs_hot, where VIN stops at 3.0 V (design review, finding 29). The lockout now compares an rppd tap of avin with vref on a PMOS pair, biased from ib_droop like overshoot. Only the ratio of one rppd enters, so the trip holds over process and temperature, and the pair's offset reaches avin multiplied by 4.75. The tap is 0.2105 of avin while uv is high and 0.2263 once xsw opens, which puts the static trips at 2.85 and 2.65 V. While bias_ok is low the comparator has no tail current, so its output is held at undervoltage and the count is held empty as before.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Rise, 100 us ramp (V)
+        - Fall on the dip (V)
+        - Rise after the dip (V)
+        - Hysteresis (V)
+        - Release delay (us)
+        - por current (uA)
+      * - tt
+        - 2.8628
+        - 2.6294
+        - 2.8673
+        - 0.2380
+        - 1.11
+        - 10.18
+      * - slow_hot
+        - 2.8618
+        - 2.6346
+        - 2.8620
+        - 0.2274
+        - 1.39
+        - 10.48
+      * - slow_cold
+        - 2.8655
+        - 2.6318
+        - 2.8658
+        - 0.2340
+        - 1.37
+        - 7.31
+      * - fast_cold
+        - 2.8631
+        - 2.6248
+        - 2.8714
+        - 0.2466
+        - 0.88
+        - 10.29
+      * - ff_hot_low
+        - 2.8600
+        - 2.6354
+        - 2.8604
+        - 0.2251
+        - 1.09
+        - 11.63
+      * - ss_bcs_hot
+        - 2.8574
+        - 2.6373
+        - 2.8573
+        - 0.2200
+        - 0.93
+        - 14.66
+      * - ff_wcs_cold
+        - 2.8678
+        - 2.6204
+        - 2.8769
+        - 0.2565
+        - 1.22
+        - 7.58
+
+   The trips sit 10 to 25 mV outside the static ones because the divider and the comparator lag the ramp, most at the 3.6 V corners, where the dip falls at 60 mV/us. The release delay is still set by the clock count on the fast ramp; on the slow ramp por releases about 4 us before VIN reaches 3.0 V. por's current follows ib_droop, from 7.3 uA at the cold corners to 14.7 uA at ss_bcs_hot.
+
+   Over 8 mismatch samples at tt (`signoff sim signoff/bodrail.toml startup --samples 8`) the rise on the 100 us ramp spread from 2.8557 to 2.8669 V with a sigma of 3.9 mV, the fall on the dip from 2.6223 to 2.6311 V (sigma 3.1 mV) and the hysteresis from 0.2382 to 0.2413 V. That sigma is about 0.8 mV at the comparator's input, close to the 1 mV expected from the pair and load areas, and the resistors' own mismatch adds little.
+
+Lockout with vref waiting at 0.2 V
+   The trip scales with vref. In the host's present start-up order, with vref held at 0.2 V until pgood, the lockout would rise near 0.95 V and fall near 0.88 V (divider ratio, not simulated), so during that wait only the clock count and bias_ok hold por. The lockout holds at 2.85 and 2.65 V once vref is at 0.6 V, as it will be from power-up with the on-chip soft start.

@@ -262,4 +262,4 @@ The third cut was read as landed and run once from a clean clone (SIGNOFF PASS, 
      - por never releases at ss_bcs_hot with VIN at 3.0 V, and with vref static the power-up drives amperes into the inductor.
      - high
      - A lockout that rises between 2.70 and 2.95 V at every corner and crossing, an on-chip soft start, pgood from fb.
-     - Not built yet (signoff/pending, crossings_por, lockout, softstart, pgood_window, powerup_order).
+     - The lockout compares an rppd tap of avin with vref and rises at 2.857 to 2.868 V and falls 0.22 to 0.26 V lower at the four corners and the three crossings (startup, `signoff sim` of 2026-12-25, por schematic, extracted core; rows lockout_rise and lockout_hysteresis). The soft start, pgood from fb and the power-up are not built yet (signoff/pending, softstart, pgood_window, powerup_order).

@@ -104,4 +104,4 @@ With the first network's 200 kHz crossover the step took more than 10 us to reco
 Reference and start-up
 ----------------------
 
-The paper makes its 1.24 V reference with an on-chip bandgap (section II.3 and section IV) and describes no start-up sequence. bodrail takes vref at 0.6 V from the host. por holds both switches off until bias_ok and the clock are present and avin is above its lockout, which releases at 2.767 to 2.955 V (CI, startup, extracted core), and por_n is buffered out as pgood. compensator clamps vc low while por_n is low, but with vref already at 0.6 V the loop is far from its steady state when por releases, and the PMOS stays on. A run at tt with vref present from the start put 2.35 A into the inductor and took Vout to 1.553 V (make powerup, extracted core). The host therefore ramps vref after pgood rises, as the README's start-up section gives. It must not hold vref at 0 V meanwhile: the sawtooth's thresholds follow vref, so the clock stops and por, which counts clock pulses, never releases. With vref held still, por released at 0.15 V and above at every corner (make por_vref, extracted core), so the host waits at 0.2 V. The power-up with this order has not been run yet (pending list, powerup_order). The lockout compares a fraction of avin with a PMOS Vsg, so it releases below 2.7 V at two crossings and never at the third (crossings_por), which is one more reason for the bandgap.
+The paper makes its 1.24 V reference with an on-chip bandgap (section II.3 and section IV) and describes no start-up sequence. bodrail takes vref at 0.6 V from the host. por holds both switches off until bias_ok and the clock are present and avin is above its lockout, which rises at 2.857 to 2.868 V and falls at 2.620 to 2.637 V at the four corners and the three crossings (`signoff sim` of startup, 2026-12-25, por schematic, extracted core), and por_n is buffered out as pgood. compensator clamps vc low while por_n is low, but with vref already at 0.6 V the loop is far from its steady state when por releases, and the PMOS stays on. A run at tt with vref present from the start put 2.35 A into the inductor and took Vout to 1.553 V (make powerup, extracted core). The host therefore ramps vref after pgood rises, as the README's start-up section gives. It must not hold vref at 0 V meanwhile: the sawtooth's thresholds follow vref, so the clock stops and por, which counts clock pulses, never releases. With vref held still, por released at 0.15 V and above at every corner (make por_vref, extracted core), so the host waits at 0.2 V. The power-up with this order has not been run yet (pending list, powerup_order). The lockout compares an rppd tap of avin with vref, so its trip scales with vref: during the host's wait at 0.2 V it would rise near 0.95 V (divider ratio), and only the clock count and bias_ok hold por then.

@@ -166,7 +166,7 @@ Every run comes back within 1% well inside 20 us, but every peak except fast_col
 
 ### Crossings
 
-`make crossings` runs each block bench once at ff_hot_low (ff, 3.0 V, 105 C), ss_bcs_hot (ss with best-case passives, 3.0 V, 105 C) and ff_wcs_cold (ff with worst-case passives, 3.6 V, -40 C). Runs of 2026-12-23, except the dead-time, zcd and ring_damper rows, which were run again on 2026-12-24 with the switching stage at rated lengths (`signoff sim runs/extra.toml zcd deadtime ring_damper`, schematic); the misses are listed in signoff/pending.
+`make crossings` runs each block bench once at ff_hot_low (ff, 3.0 V, 105 C), ss_bcs_hot (ss with best-case passives, 3.0 V, 105 C) and ff_wcs_cold (ff with worst-case passives, 3.6 V, -40 C). Runs of 2026-12-23, except the dead-time, zcd and ring_damper rows, which were run again on 2026-12-24 with the switching stage at rated lengths (`signoff sim runs/extra.toml zcd deadtime ring_damper`, schematic), and the por row, which comes from the startup bench on 2026-12-25 with the lockout against vref (`signoff sim runs/extra.toml startup`, por schematic, extracted core); the misses are listed in signoff/pending.
 
 | Figure | ff_hot_low | ss_bcs_hot | ff_wcs_cold |
 |---|---|---|---|
@@ -174,7 +174,7 @@ Every run comes back within 1% well inside 20 us, but every peak except fast_col
 | Sawtooth at code 4 (MHz) | 3.96 | 4.63 | 3.50 |
 | Sawtooth reset (ns) | 6.64 | 7.37 | 6.33 |
 | Reference current after the ramps (uA) | 12.09 | 16.12 | 6.47 |
-| por release on the 100 us ramp (V) | 2.677 (missed) | never released (missed) | 2.608 (missed) |
+| por release on the 100 us ramp (V) | 2.860 | 2.857 | 2.868 |
 | pwm_comp delay, 0.55 / 0.9 V (ns) | 6.19 / 6.36 | 5.34 / 6.12 | 8.87 / 8.85 |
 | Minimum on-time (ns) | 13.3 | 11.4 | 14.3 |
 | Dead time, rise / fall (ns) | 2.45 / 1.68 | 2.88 / 1.87 | 1.44 / 1.25 |
