@@ -3,7 +3,6 @@ Compensator from fb to vc and ota_fc alone, at the control voltage vcset, for th
 
 va avin 0 {vdd}
 vr vref 0 {0.6 + 0}
-vpor por_n 0 {vdd}
 
 * reference on its own supply
 vb avb 0 {vdd}
@@ -17,7 +16,7 @@ vibo ibota ibo 0
 * compensator with ota_fc, fb driven from the source
 * A 1e6 s servo sets fb so that vc sits at vcset in the operating point, and
 * leaves the network open to the AC source at every frequency of interest.
-xcomp avin 0 fb vref vc ib por_n boost sum compensator
+xcomp avin 0 fb vref avin vc ib boost sum compensator
 vfb fb fbs dc 0 ac 1
 bservo fbs 0 v = 1.2 + v(vcs) - {vcset}
 bcopy vcb 0 v = v(vc)
@@ -29,7 +28,7 @@ cvc vc 0 100f
 idroop sum boost dc 0 ac 0
 
 * ota_fc alone: open-loop gain with its output at vcset, and Gm with the output held
-xota avin 0 inp inn out ibota ota_fc
+xota avin 0 inp avin inn out ibota ota_fc
 vin inp vref dc 0 ac 0
 eb outb 0 out 0 1
 vshift outb outs {vcset - 0.6}
@@ -38,7 +37,7 @@ cf inn 0 1
 cl out 0 100f
 va2 avin2 0 {vdd}
 vib2 ibg ib_zcd 0
-xgm avin2 0 inp2 vref outg ibg ota_fc
+xgm avin2 0 inp2 avin2 vref outg ibg ota_fc
 vin2 inp2 vref dc 0 ac 0
 vhold outg 0 {vcset}
 

@@ -19,7 +19,7 @@ vib ib ibs 0
 * The output is buffered and fed back through a 1e6 s low-pass, so the bias
 * point is closed at DC and the loop is open at every frequency of interest.
 * vshift places the output at vref + vshift.
-xd avin 0 inp inn out ib ota_fc
+xd avin 0 inp avin inn out ib ota_fc
 vin inp vref dc 0 ac 1
 eb outb 0 out 0 1
 vshift outb outs 0.15
@@ -29,7 +29,7 @@ cl out 0 1p
 
 * copy with its output held, for the short-circuit transconductance
 va2 avin2 0 {vdd}
-xg avin2 0 inp2 vref out2 ib2 ota_fc
+xg avin2 0 inp2 avin2 vref out2 ib2 ota_fc
 vin2 inp2 vref dc 0 ac 1
 vhold out2 0 0.75
 

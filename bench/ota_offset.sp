@@ -15,7 +15,7 @@ cok bias_ok 0 10f
 .nodeset v(xbias.vp)={vdd - 1.15} v(xbias.vn)=0.91 v(xbias.st)=0
 
 * follower with the compensator's load on its output
-xd avin 0 vref out out ib ota_fc
+xd avin 0 vref avin out out ib ota_fc
 r2 out n2 230k
 c1 n2 0 13.8p
 c2 out 0 0.18p

@@ -1,5 +1,5 @@
-* Type-III compensator around ota_fc, with the fb divider and a por clamp on vc
-.subckt compensator avin agnd fb vref vc ib por_n boost inn
+* Type-III compensator around ota_fc, with the fb divider
+.subckt compensator avin agnd fb vref ss vc ib boost inn
 
 * divider, 250k a leg
 * Each leg is four equal 2 um segments (3870 um2) so the two legs can be
@@ -14,7 +14,7 @@ xrb3 b2 b3 agnd rppd w=2u l=483.4u b=0
 xrb4 b3 agnd agnd rppd w=2u l=483.4u b=0
 
 * error amplifier
-xota avin agnd vref inn vc ib ota_fc
+xota avin agnd vref ss inn vc ib ota_fc
 
 * integrator and first zero
 * Rtop (C1 + C2) near 1.3 us integrates at about 120 kHz, and R2 C1 puts the first zero near 55 kHz.
@@ -36,14 +36,8 @@ xc2 vc inn cap_cmim w=9.35u l=9.35u
 xr3 fb n3 agnd rppd w=1u l=23.2u b=0
 xc3 n3 inn cap_cmim w=45.7u l=45.7u
 
-* vc held at agnd while por_n is low
-xmip hold por_n avin avin sg13_hv_pmos w=1u l=0.5u ng=1
-xmin hold por_n agnd agnd sg13_hv_nmos w=0.5u l=0.5u ng=1
-xmclamp vc hold agnd agnd sg13_hv_nmos w=2u l=0.5u ng=1
-
 * wiring and the bottom plates of c1 and c3
 xcw1 inn agnd cparasitic c=100f
 xcw2 vc agnd cparasitic c=20f
 xcw3 boost agnd cparasitic c=20f
-xcw4 hold agnd cparasitic c=5f
 .ends compensator

@@ -1,5 +1,5 @@
 * Folded-cascode error amplifier, PMOS input pair
-.subckt ota_fc avin agnd inp inn out ib
+.subckt ota_fc avin agnd inp ss inn out ib
 
 * bias from the 10 uA sink on ib
 xmb ib ib avin avin sg13_hv_pmos w=10u l=2u ng=2
@@ -21,7 +21,10 @@ xmt tail ib avin avin sg13_hv_pmos w=60u l=2u ng=12
 * input pair
 * Large and in weak inversion for Gm near 0.42 mS and 0.3 mV of Vt
 * mismatch a device. The wells sit on the tail to keep Vsg low.
+* xm1s takes the tail from xm1 while ss lies below inp, so the lower of the
+* two sets the target. It matches xm1, so Gm holds through the soft start.
 xm1 f1 inp tail tail sg13_hv_pmos w=200u l=1u ng=20
+xm1s f1 ss tail tail sg13_hv_pmos w=200u l=1u ng=20
 xm2 f2 inn tail tail sg13_hv_pmos w=200u l=1u ng=20
 
 * folding sinks, 40 uA
