@@ -60,7 +60,7 @@ layout_png: layout
 
 # Runs kept out of CI (runs/extra.toml); the README records what they gave. Each bench runs on one
 # core per corner; JOBS sets how many run at once.
-.PHONY: release powerup crossings por_vref
+.PHONY: release powerup crossings por_vref lockout_mismatch
 JOBS ?= 4
 CORNERS := tt,slow_hot,slow_cold,fast_cold
 CROSSINGS := ff_hot_low,ss_bcs_hot,ff_wcs_cold
@@ -75,6 +75,9 @@ powerup: extracted
 
 por_vref: extracted
 	signoff sim runs/extra.toml por_vref --corner $(CORNERS) --samples 0 --at vr=0.05,0.1,0.15,0.2 -j $(JOBS) --out build/por_vref
+
+lockout_mismatch: extracted
+	signoff sim runs/extra.toml startup --corner tt --samples 8 -j $(JOBS) --out build/lockout_mismatch
 
 crossings: extracted
 	signoff sim runs/extra.toml $(BLOCK_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings

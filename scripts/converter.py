@@ -74,8 +74,9 @@ NO_LOAD = 1e9
 VIN = "{vdd}"
 
 # The power-up as the specification's bench gives it: VIN from 0 V to the corner's value in 10 us, vref
-# static, every node discharged. The restart dips VIN to 2.0 V, so that avin (behind its 4.7 Ohm and 1 uF)
-# falls below the lockout.
+# static, every node discharged. avin follows VIN through 4.7 Ohm and 1 uF, about 5 us behind, so por
+# releases near 16 us at tt and 21 us at the 3.0 V corners, and the 85 us run leaves room for a 60 us rise.
+# The restart dips VIN to 2.0 V, so that avin falls below the lockout.
 VIN_RAMP = "pwl(0 0 10u {vdd})"
 VIN_DIP = "pwl(0 {vdd} 2u {vdd} 5u 2.0 10u 2.0 13u {vdd})"
 
@@ -95,9 +96,9 @@ BENCHES = {
     # The release comes 1 us later than the step, because the 125 mA start at slow_cold had not settled by
     # 3.5 us (3.55 mV in 2 us).
     "release": {"load": [(0, 0.125), (4.5e-6, 0.125), (4.6e-6, 0.04)], "stop": 16.5e-6, "step": 4.5e-6},
-    "powerup_light": {"load": [(0, 0)], "stop": 72e-6, "ramped": True, "rload": 120, "vin": VIN_RAMP},
-    "powerup_heavy": {"load": [(0, 0)], "stop": 72e-6, "ramped": True, "rload": 12, "vin": VIN_RAMP},
-    "restart": {"load": [(0, 0)], "stop": 62e-6, "held_load": 0.1, "rload": 12, "vin": VIN_DIP},
+    "powerup_light": {"load": [(0, 0)], "stop": 85e-6, "ramped": True, "rload": 120, "vin": VIN_RAMP},
+    "powerup_heavy": {"load": [(0, 0)], "stop": 85e-6, "ramped": True, "rload": 12, "vin": VIN_RAMP},
+    "restart": {"load": [(0, 0)], "stop": 68e-6, "held_load": 0.1, "rload": 12, "vin": VIN_DIP},
 }
 POWERUPS = ("powerup_light", "powerup_heavy", "restart")
 
@@ -689,7 +690,7 @@ def run(name, env, load=None, trim=None, since=None):
     code, fsw, ramp = trim or trim_search(env)
     if bench.get("ramped"):
         # VIN starts at 0 V, so the operating point is every node at 0 V
-        vc, probes, start = 0.0, 0, {"vout": "0"}
+        vc, probes, held, start = 0.0, 0, {}, {"vout": "0"}
     elif name == "restart":
         # regulating before the dip; the start needs no first run, because the dip takes por down
         held = operating_point(env, name, code, ramp)

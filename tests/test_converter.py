@@ -279,7 +279,7 @@ def test_load_step_not_settled_before_the_step_fails():
         converter.figures("load_step", waves, 3.3)
 
 
-def powerup_waves(stop=72e-6, release=10e-6, pgood=55e-6, dip=None):
+def powerup_waves(stop=converter.BENCHES["powerup_heavy"]["stop"], release=10e-6, pgood=55e-6, dip=None):
     """A power-up into 12 Ohm: por_n up at release, Vout ramped from 0 V at release to 1.2 V 40 us later,
     pgood up at pgood, the inductor peaking at 0.26 A at 20 us and the PMOS gate 0.3 V below pvin at 5 us.
     dip, a (start, end) pair, takes 50 mV off Vout between them."""
@@ -319,7 +319,7 @@ def test_powerup_fall_is_the_drop_below_the_highest_mean():
 
 
 def test_restart_judges_the_gates_from_the_fall_of_por_n():
-    waves = powerup_waves(stop=62e-6, release=12e-6)
+    waves = powerup_waves(stop=converter.BENCHES["restart"]["stop"], release=12e-6)
     time = waves["time"]
     waves["v(xdut.por_n)"] = np.where((time >= 4e-6) & (time < 12e-6), 0.0, 3.3)
     # regulating before the dip, the PMOS is on; only the 0.3 V at 5 us falls while por_n is low
@@ -340,7 +340,7 @@ def test_powerup_without_release_or_pgood_fails(node, match):
 
 
 def test_restart_without_a_fall_of_por_n_fails():
-    waves = powerup_waves(stop=62e-6)
+    waves = powerup_waves(stop=converter.BENCHES["restart"]["stop"])
     with pytest.raises(converter.BenchError, match="no restart"):
         converter.figures("restart", waves, 3.3)
 
