@@ -34,7 +34,7 @@ rvc vc vcs 1k
 vsm sums 0 {0.6 + 0}
 rsm sum sums 1k
 
-xd avind 0 fb vref vc sum ib droop
+xd avind 0 fb vref vc sum ib avind droop
 
 * In one mismatch sample at slow_hot the operating point settled with the
 * sink filter node near 1e14 V, so the sink bias and select nodes are guided.

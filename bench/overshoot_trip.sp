@@ -47,7 +47,7 @@ vdvc dvcs 0 0.9
 rdvc dvc dvcs 1k
 vdsm dsums 0 {0.6 + 0}
 rdsm dsum dsums 1k
-xd avind 0 fb vref dvc dsum ib droop
+xd avind 0 fb vref dvc dsum ib avind droop
 
 .nodeset v(xd.vn)=1.1 v(xd.seln)=0 v(xd.vgn)=0
 .nodeset v(xo.vn)=0.9 v(xo.seln)=0 v(xo.vgn)=0

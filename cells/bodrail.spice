@@ -10,7 +10,7 @@ xss avin agnd vref ib_droop por_n vc ss skip softstart
 
 * error amplifier, on the lower of vref and ss, with droop and overshoot acting on its integrator
 xcomp avin agnd fb vref ss vc ib_fc boost sum compensator
-xdroop avin agnd fb vref boost sum ib_droop droop
+xdroop avin agnd fb vref boost sum ib_droop pgood droop
 xover avin agnd fb vref boost sum ib_droop overshoot
 
 * modulator and latches

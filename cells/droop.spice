@@ -1,5 +1,5 @@
 * Droop detector, charges the loop's integrator on a fast undershoot of fb
-.subckt droop avin agnd fb vref boost sum ib
+.subckt droop avin agnd fb vref boost sum ib en
 
 * bias diode, ib sinks 10 uA here
 xmb ib ib avin avin sg13_hv_pmos w=4u l=2u ng=1
@@ -50,11 +50,17 @@ xmg4 og gd agnd agnd sg13_hv_nmos w=10u l=10u ng=2
 xmgl gn ib avin avin sg13_hv_pmos w=1u l=2u ng=1
 xmgn gn og agnd agnd sg13_hv_nmos w=1u l=2u ng=1
 
-* act = tripped and gate open
+* act = tripped and gate open and enabled
+* The top cell enables droop with pgood. Below about 0.5 V of fb the trip pair leaves its input range
+* and reads tripped, so in the soft start droop pumped vc up by 0.3 V while Vout ran ahead of the ramp.
+xmen enb en avin avin sg13_hv_pmos w=1u l=0.5u ng=1
+xmenn enb en agnd agnd sg13_hv_nmos w=0.5u l=0.6u ng=1
 xman1 an tn avin avin sg13_hv_pmos w=1u l=0.5u ng=1
-xman2 act gn an avin sg13_hv_pmos w=1u l=0.5u ng=1
+xman2 ae gn an avin sg13_hv_pmos w=1u l=0.5u ng=1
+xman5 act enb ae avin sg13_hv_pmos w=1u l=0.5u ng=1
 xman3 act tn agnd agnd sg13_hv_nmos w=0.5u l=0.5u ng=1
 xman4 act gn agnd agnd sg13_hv_nmos w=0.5u l=0.5u ng=1
+xman6 act enb agnd agnd sg13_hv_nmos w=0.5u l=0.6u ng=1
 xmai1 actn act avin avin sg13_hv_pmos w=1u l=0.5u ng=1
 xmai2 actn act agnd agnd sg13_hv_nmos w=0.5u l=0.5u ng=1
 

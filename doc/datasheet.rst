@@ -1,7 +1,7 @@
 bodrail datasheet
 =================
 
-bodrail is a synchronous buck regulator in IHP SG13G2 that converts a 3.0 to 3.6 V supply to 1.2 V at up to 125 mA, switching at 4 MHz. It uses the thick-oxide sg13_hv devices only. The loop is voltage mode. A folded-cascode error OTA with a type-III network compares half of Vout with a 0.6 V reference from the host, and its output vc is compared with a sawtooth to drive a PMOS high-side and an NMOS low-side switch. Every OTA is biased from one beta multiplier on an rppd resistor, so the integrator that makes the sawtooth keeps its Gm/C, and the switching frequency with it, over temperature. A 3-bit trim of the integrator capacitor takes out the process spread. At light load a zero-current comparator turns the NMOS off, and the converter runs in DCM at the same frequency. While both switches are then held off, ring_damper joins sw to the output through a resistor near the ring's impedance, so sw settles within 30 ns instead of ringing at about 53 MHz through the idle. The NMOS turns on as soon as sw has fallen after each PMOS turn-off. The inductor and the output capacitor are off chip. There is no bandgap or soft start on chip yet, so the host supplies the reference and ramps it at start-up.
+bodrail is a synchronous buck regulator in IHP SG13G2 that converts a 3.0 to 3.6 V supply to 1.2 V at up to 125 mA, switching at 4 MHz. It uses the thick-oxide sg13_hv devices only. The loop is voltage mode. A folded-cascode error OTA with a type-III network compares half of Vout with a 0.6 V reference from the host, and its output vc is compared with a sawtooth to drive a PMOS high-side and an NMOS low-side switch. Every OTA is biased from one beta multiplier on an rppd resistor, so the integrator that makes the sawtooth keeps its Gm/C, and the switching frequency with it, over temperature. A 3-bit trim of the integrator capacitor takes out the process spread. At light load a zero-current comparator turns the NMOS off, and the converter runs in DCM at the same frequency. While both switches are then held off, ring_damper joins sw to the output through a resistor near the ring's impedance, so sw settles within 30 ns instead of ringing at about 53 MHz through the idle. The NMOS turns on as soon as sw has fallen after each PMOS turn-off. The inductor and the output capacitor are off chip. There is no bandgap on chip, so the host supplies the 0.6 V reference, which must be present from power-up. An on-chip soft start ramps the loop's target after the undervoltage lockout releases, and pgood reports when the output has reached its setting.
 
 ::
 
@@ -12,8 +12,9 @@ bodrail is a synchronous buck regulator in IHP SG13G2 that converts a 3.0 to 3.6
          └──► droop/overshoot┘        │             │  │          ▲ zc
     ┌──────────────── core ───────────┴─────────────┘  │      zcd ◄── sw, pgnd
     │ bias_beta (rppd) ──► sawtooth: Schmitt + integrator, ftrim[2:0]
-    └──► bias currents to every block, bias_ok ──► por ─┘
+    └──► bias currents to every block, bias_ok ──► por ─┴──► softstart ──► ota_fc (second + input), skip ──► pwm_latch
                           ring_damper: sw ── rppd ── fb while both switches are held off in DCM
+                          pgood: fb window against vref, once ss has passed vref and por has released
 
 Pins
 ----
@@ -45,13 +46,13 @@ Pins
      - Output sense, the top of the on-chip divider. ring_damper returns its current here in the DCM idle, a few mA for a few ns.
    * - vref
      - input
-     - 0.6 V reference from the host, held at 0.2 V until pgood rises and then ramped (start-up)
+     - 0.6 V reference from the host, present from power-up. Only gates load it
    * - ftrim0 to ftrim2
      - input
      - Frequency trim code, static avin or agnd levels, set once per die
    * - pgood
      - output
-     - High once por has released the switches (avin above its lockout, reference and clock running), avin-level CMOS
+     - High about 5 us after por has released, the soft start has passed vref and fb has risen above 1.14 V (95%). Low at once on lockout and about 5 us after fb falls below 1.08 V (90%). avin-level CMOS
 
 Absolute maximum ratings
 ------------------------
@@ -242,7 +243,7 @@ The figures cover four corners: tt (typical models, 3.3 V, 27 °C), slow_hot (ss
      - 11.15
      - uA
      - CI of f17df60, startup, extracted core
-   * - VIN at which por releases and pgood rises, 100 us ramp
+   * - VIN at which por releases, 100 us ramp (lockout rising)
      - 2.767
      - 2.886
      - 2.955
@@ -254,7 +255,7 @@ The figures cover four corners: tt (typical models, 3.3 V, 27 °C), slow_hot (ss
      - 1.39
      - us
      - CI of f17df60, startup, extracted core
-   * - VIN at which por asserts and pgood falls, VIN dipping slowly to 2.4 V
+   * - VIN at which por asserts and pgood falls, VIN dipping slowly to 2.4 V (lockout falling)
      - 2.504
      - 2.613
      - 2.693
@@ -373,15 +374,13 @@ The converter was simulated with the board circuit in the table (bench/converter
 Start-up
 ~~~~~~~~
 
-The host must apply this order:
+Apply vref at 0.6 V before or with VIN and leave it there. bodrail then starts by itself. As avin rises, bias_beta starts, the sawtooth runs and por counts clock pulses while avin is above the undervoltage lockout. The lockout compares an rppd tap of avin with vref, so its thresholds are 4.75 vref rising and 4.42 vref falling (2.85 and 2.65 V). Until por releases both switches are off, the soft-start capacitor is empty and vc is held just under the ramp valley.
 
-1. Bring up pvin and avin together, with vref at 0.2 V.
-2. Wait for pgood to rise.
-3. 1 us later, raise vref at 30 mV/us to 0.54 V and then at 6 mV/us to 0.6 V, which it reaches 22.3 us after pgood.
+After the release the soft-start voltage rises from 0 V to vref in 20 RC of an rppd string and a cap_cmim, and the loop follows the lower of it and vref, so Vout rises to 1.2 V in about 43 us at tt. While vc lies below the ramp valley the clock's set is skipped, so each pulse into the empty output stays small. pgood rises about 5 us after the soft start has passed vref with fb above 1.14 V. A dip of avin below the lockout turns both switches off and empties the soft-start capacitor, and the next start is soft again.
 
-vref must not wait at 0 V. The sawtooth takes its thresholds from vref (its reference buffer sits at 2.5 times vref), so with vref at 0 V no clock pulse comes, and por, which counts clock pulses, never releases. With vref held still, por stayed low at 0.05 V at every corner and at 0.1 V at slow_hot, and released at 0.15 V and above at every corner (``make por_vref``, extracted core). At 0.2 V the converter starts towards 0.4 V when pgood rises.
+vref must not be held at 0 V. The sawtooth takes its thresholds from vref, so with vref at 0 V no clock pulse comes and por never releases (``make por_vref``, extracted core).
 
-Vout then follows at twice the rate of vref, which takes about 130 mA into the 2.2 uF output capacitor. The slow last 10% lets the loop's lag on the ramp die out before Vout reaches its setting. The power-up has not been simulated to the end with this order and the present compensator (see Known limitations). The runs of the second cut (``make powerup``, extracted core), which ramped vref from 0 V after a release that the run assumed, peaked under 1.224 V at tt, slow_hot and slow_cold but did not settle within the run. With vref present at 0.6 V from the start, the run at tt put 2.35 A into the inductor and took Vout to 1.553 V, with 5.75 V across the power PMOS, which is why the host must ramp vref.
+POWERUP_DATASHEET
 
 Frequency trim
 ~~~~~~~~~~~~~~

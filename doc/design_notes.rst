@@ -374,10 +374,10 @@ Runs cut to their settle windows
 The mode at 100 mA
    The model's boundary with the zcd's let-go (101 mA at tt) puts 100 mA in DCM at tt and fast_cold, where the phase margin would read 93 and 87 deg, while in the CI run of f17df60 none of the PMOS turn-ons of convert's 100 mA run at any corner came after an early NMOS turn-off (dcm_cycles_pct 0): with the switches at the rated lengths the zcd no longer lets go before the clock at 100 mA. convert now hands its run's mode to the model, which gives 52.9, 57.0, 54.4 and 46.8 deg at 100 mA in CCM (model_phase_margin_100ma_deg; tt, slow_hot, slow_cold, fast_cold), and the model bench, which has no run, prints the mode that the boundary gives (dcm_100ma, with dcm_100ma_from_run 0).
 
-Fifth cut: the lockout against vref
------------------------------------
+Sixth cut: power-up from a static vref
+--------------------------------------
 
-The runs below are `signoff sim` runs of the startup bench on 2026-12-25, por as a schematic and the core extracted, at the four corners and, from runs/extra.toml, at the three crossings.
+vref now stands at 0.6 V from power-up. por's lockout compares avin with vref, softstart ramps the loop's target and skips the clock's set below the ramp valley, and pgood watches fb. The runs below are `signoff sim` runs of 2026-12-25: block benches on schematics (the startup bench with the core extracted), at the four corners and, from runs/extra.toml, at the three crossings, and converter benches with the core extracted.
 
 Lockout that moved with the passives
    The first lockout compared a fraction of avin with a PMOS Vsg at a current of (avin - Vgs)/R, and rppd moves that current against the transistors. It released at 2.68 V at ff_hot_low and 2.61 V at ff_wcs_cold and never at ss_bcs_hot, where VIN stops at 3.0 V (design review, finding 29). The lockout now compares an rppd tap of avin with vref on a PMOS pair, biased from ib_droop like overshoot. Only the ratio of one rppd enters, so the trip holds over process and temperature, and the pair's offset reaches avin multiplied by 4.75. The tap is 0.2105 of avin while uv is high and 0.2263 once xsw opens, which puts the static trips at 2.85 and 2.65 V. While bias_ok is low the comparator has no tail current, so its output is held at undervoltage and the count is held empty as before.
@@ -446,5 +446,26 @@ Lockout that moved with the passives
 
    Over 8 mismatch samples at tt (`signoff sim signoff/bodrail.toml startup --samples 8`) the rise on the 100 us ramp spread from 2.8557 to 2.8669 V with a sigma of 3.9 mV, the fall on the dip from 2.6223 to 2.6311 V (sigma 3.1 mV) and the hysteresis from 0.2382 to 0.2413 V. That sigma is about 0.8 mV at the comparator's input, close to the 1 mV expected from the pair and load areas, and the resistors' own mismatch adds little.
 
-Lockout with vref waiting at 0.2 V
-   The trip scales with vref. In the host's present start-up order, with vref held at 0.2 V until pgood, the lockout would rise near 0.95 V and fall near 0.88 V (divider ratio, not simulated), so during that wait only the clock count and bias_ok hold por. The lockout holds at 2.85 and 2.65 V once vref is at 0.6 V, as it will be from power-up with the on-chip soft start.
+vc hold that let go at ff_wcs_cold
+   While por is low, softstart holds vc near 0.53 V with a class-A amplifier whose PMOS load must source what ota_fc sinks from vc, up to about 40 uA in a restart with Vout still up and ss empty. With a 60 uA load the hold fell to -0.41 V at ff_wcs_cold, where the reference current is lowest. The load is now 80 uA, which holds 0.524 V with 40 uA either way at every corner and crossing, but makes softstart draw 61 to 146 uA while por is low against about 30 uA planned (pending list). A class-AB output stage was not tried.
+
+Soft-start taps 1% under vref
+   The amplifier that forces vref across the tap string leaves it about 1% low through its systematic offset, so the hold sits at 0.524 V and the skip thresholds at 0.554 and 0.563 V instead of 0.53 and 0.565 V. These still lie under the ramp valley (0.579 to 0.607 V), so it was left.
+
+A bottom plate on avin passes a bench with a steady supply
+   With the soft-start capacitor's bottom plate on avin, a slip that a layout could make, the ramp, the hand-over and the hold are all unchanged while avin is steady, and every other row of the softstart bench holds in the patched copy at tt. The bench therefore steps avin by 0.2 V during the ramp and reads the jump of ss (softstart_line, 5 mV), which the planted fault softstart_plate fails at 197 mV.
+
+pgood's first operating point at ff_wcs_cold
+   pgood's filter and Schmitt trigger have two stable states, and at ff_wcs_cold the bench's first operating point did not converge. The bench now sets the latched nodes with .nodeset lines, and the converter benches hold or set the same nodes (scripts/converter.py, HOLD and NODESET).
+
+Time step collapse at pgood's Schmitt edge
+   At fast_cold, ff_hot_low, ff_wcs_cold and one mismatch sample at tt, ngspice's time step collapsed on vref when the Schmitt trigger flipped, because the bench drove vref from an ideal source with nothing else on the net. The bench now puts 2 pF on vref for the gates of the other blocks on it, and every run completed.
+
+Converter operating point with the new cells
+   The first light_load and convert runs with softstart and pgood in the top cell spent more than 4 minutes on the held operating point and fell back to ngspice's transient operating point, which the converter script takes as a failure. The held start now also holds ss at avin, skip low and pgood's filter capacitor charged, and sets the other latched nodes of softstart and pgood, and the operating point converges in seconds again.
+
+Vout ran ahead of the soft start
+   In the first power-up runs at tt (VIN stepped to 3.3 V, 12 and 120 Ohm), Vout rose at about 35 mV/us while 2 ss rose at 28.6 mV/us, and 12 us after the release it stood at 0.428 V against 0.370 V, with vc climbing from 0.65 to 0.69 V and a pulse on every clock. ota_fc itself followed ss (a DC sweep with ss at 0.2 V balanced at inn = 0.200 V). A block run of the compensator with droop, overshoot and softstart on a ramped fb showed the cause: droop's act was high until fb reached about 0.5 V, because its trip pair, whose inputs sit at fb, leaves its input range near 0 V and reads tripped, and droop's gate is open everywhere below 1.182 V. droop then drove its 0.31 uA across C1 and lifted vc by 0.3 V. droop now has an enable, and the top cell gives it pgood, so it acts only once the output is in regulation.
+
+Skipped clocks in steady DCM
+   light_load now prints the share of clock edges at which skip was high (skipped_cycles_pct, row skip_steady). In the first light_load run at tt with the top cell wired, skip never rose above 0.22 V.

@@ -227,7 +227,7 @@ The third cut was read as landed and run once from a clean clone (SIGNOFF PASS, 
      - A soft-start time set by a beta-multiplier current goes as C R² times the mobility and spreads 3.5:1.
      - medium
      - The soft-start capacitor is charged by vref across an rppd, so its time goes as RC.
-     - Not built yet (signoff/pending, softstart).
+     - softstart bench in CI at every corner and at the three crossings (`signoff sim` of 2026-12-25, schematic): ss reaches vref 42.7 us after the release at tt, 34.3 us at fast_cold and 52.5 us at slow_hot, 0.80 to 1.23 of the tt figure (row softstart_ramp, 30 to 60 us).
    * - 23
      - sw rides the reverse-conducting NMOS for the whole falling dead time, because the NMOS turn-on waits for the sensed PMOS gate and four driver stages.
      - medium

@@ -61,10 +61,14 @@ Figures marked CI come from the clean-clone CI run of f17df60 recorded in the RE
      - Not given
      - 441 to 498 kHz at 125 mA with 46.8 to 57.0 deg, and 38 to 51 kHz at 10 mA with 47.8 to 53.4 deg (model bench), where the specification names about 200 kHz
      - Recovery from the load step
-   * - Reference and start-up
+   * - Reference
      - On-chip bandgap, VREF = 1.24 V (section II.3, Voltage Reference Circuit), 1 V out (section IV)
-     - vref = 0.6 V from the host, 1.2 V out, por with pgood, and a start-up order for the host that starts vref at 0.2 V
-     - The specification takes the reference from outside and leaves a bandgap and soft start to later work
+     - vref = 0.6 V from the host, static from power-up, 1.2 V out
+     - The specification takes the reference from outside and leaves a bandgap to later work
+   * - Soft start and power good
+     - No start-up sequence described
+     - softstart ramps the loop's target after por releases, the clock's set is skipped while vc lies below the ramp valley, por's lockout compares avin with vref, and pgood watches fb
+     - The specification names an on-chip soft start as later work. We built it, because an integrator expects the regulator to start by itself from its supply with the reference present, and with vref present from the start the loop without it drove 2.35 A into the inductor
 
 Integral action
 ---------------
@@ -104,4 +108,6 @@ With the first network's 200 kHz crossover the step took more than 10 us to reco
 Reference and start-up
 ----------------------
 
-The paper makes its 1.24 V reference with an on-chip bandgap (section II.3 and section IV) and describes no start-up sequence. bodrail takes vref at 0.6 V from the host. por holds both switches off until bias_ok and the clock are present and avin is above its lockout, which rises at 2.857 to 2.868 V and falls at 2.620 to 2.637 V at the four corners and the three crossings (`signoff sim` of startup, 2026-12-25, por schematic, extracted core), and por_n is buffered out as pgood. compensator clamps vc low while por_n is low, but with vref already at 0.6 V the loop is far from its steady state when por releases, and the PMOS stays on. A run at tt with vref present from the start put 2.35 A into the inductor and took Vout to 1.553 V (make powerup, extracted core). The host therefore ramps vref after pgood rises, as the README's start-up section gives. It must not hold vref at 0 V meanwhile: the sawtooth's thresholds follow vref, so the clock stops and por, which counts clock pulses, never releases. With vref held still, por released at 0.15 V and above at every corner (make por_vref, extracted core), so the host waits at 0.2 V. The power-up with this order has not been run yet (pending list, powerup_order). The lockout compares an rppd tap of avin with vref, so its trip scales with vref: during the host's wait at 0.2 V it would rise near 0.95 V (divider ratio), and only the clock count and bias_ok hold por then.
+The paper makes its 1.24 V reference with an on-chip bandgap (section II.3 and section IV) and describes no start-up sequence. bodrail takes vref at 0.6 V from the host and expects it to be present from power-up, as the specification's bench supplies it. The first cuts had no soft start, so the host had to ramp vref, and a run at tt with vref present from the start put 2.35 A into the inductor and took Vout to 1.553 V (make powerup, extracted core, second cut). Holding vref low instead stopped the clock, whose thresholds follow vref, so por never released.
+
+The soft start is therefore a change from the published design and from the specification, which names it as later work. After por releases, softstart charges a 3.4 pF cap_cmim with 1/20 of vref over a 600 kOhm rppd string, so the ramp time goes as RC and spreads only with the passives (34.3 to 52.5 us from 0 V to vref at the four corners and the three crossings, softstart bench, schematic). The ramp drives a second PMOS beside ota_fc's non-inverting input, so the lower of the ramp and vref sets the target. pwm_latch's 12 ns reset blank makes a pulse on every clock, so a skip comparator on a 20 ns copy of vc blocks the clock's set while vc lies below about 0.56 V, just under the ramp valley, and while por is low vc is held near 0.524 V by an amplifier that softstart switches onto it. por's lockout now compares an rppd tap of avin with vref, so it rises at 2.857 to 2.868 V and falls at 2.620 to 2.637 V at the four corners and the three crossings (startup bench, por schematic, extracted core), where the first lockout, against a PMOS Vsg, never released at ss_bcs_hot. pgood is no longer por_n buffered. It compares an rppd tap of fb with vref (1.14 V rising, 1.08 V falling) and rises about 5 us after the window, the soft start and por all agree (pgood bench, schematic).

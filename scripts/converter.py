@@ -39,9 +39,9 @@ ATTEMPTS = [("", "2n"), ("", "1.7n"), ("", "1.3n")]
 TRIM_OPTIONS = ".option reltol=1e-3"
 
 # Nodes held while ngspice finds the typical operating point. Both switches are off there (pwm_latch reset,
-# zc_latch set), por is released, the compensator's capacitors are charged and the ramp rests below its
-# threshold with clk low, so the DC problem has one solution. A run that regulates moves the ramp to late
-# in an off-time (start_ramp).
+# zc_latch set), por is released, the soft start has passed vref, pgood is up, the compensator's capacitors
+# are charged and the ramp rests below its threshold with clk low, so the DC problem has one solution. A run
+# that regulates moves the ramp to late in an off-time (start_ramp).
 HOLD = {
     "vout": "1.2", "fb": "1.2", "xdut.xcomp.n3": "1.2", "xdut.sum": "0.6",
     "xdut.xpor.n2": "vdd", "xdut.xpor.okv": "vdd", "xdut.xpor.uv": "0",
@@ -49,6 +49,7 @@ HOLD = {
     "xdut.xzcl.q": "vdd", "xdut.xzcl.qb": "0",
     "xdut.ramp": "0.8", "xdut.clk": "0", "xdut.xcore.xsaw.x1": "0", "xdut.xcore.xsaw.o1": "vdd",
     "xdut.xcore.xbias.st": "0",
+    "xdut.ss": "vdd", "xdut.skip": "0", "xdut.xpg.dly": "vdd",
 }
 
 # Guesses for the typical operating point, from the block benches at tt
@@ -61,6 +62,9 @@ NODESET = {
     "xdut.xcomp.xota.vbn": "0.68", "xdut.xcomp.xota.vbnc": "0.86", "xdut.xcomp.xota.vbpc": "vdd - 1.35",
     "xdut.xzcd.vg": "0.67", "xdut.xzcd.v1": "0.67", "xdut.xzcd.n1": "0.98",
     "xdut.gp": "vdd", "xdut.gn": "0", "xdut.dp": "0", "xdut.dn": "0",
+    "xdut.xss.por": "0", "xdut.xss.above": "vdd", "xdut.xss.skipn": "vdd",
+    "xdut.xpg.fbok": "vdd", "xdut.xpg.fbokn": "0", "xdut.xpg.ssok": "vdd", "xdut.xpg.ssokn": "0",
+    "xdut.xpg.condn": "0", "xdut.xpg.filtn": "0", "xdut.xpg.filt": "vdd", "xdut.xpg.pgn": "0", "pgood": "vdd",
 }
 
 # Nodes that the supplies, the reference and the trim pins set at every corner are never held. Nor are
@@ -526,6 +530,17 @@ def edge_figures(waves, start, end, vdd):
     return found
 
 
+def skipped_share(waves, start, end, vdd):
+    """Share of the clock's falling edges between start and end at which skip was high, so that pwm_latch
+    was not set."""
+    time = waves["time"]
+    edges = measure.crossings(time, waves["v(xdut.clk)"], vdd / 2, "fall")
+    edges = edges[(edges >= start) & (edges <= end)]
+    if len(edges) == 0:
+        raise BenchError(f"no clock edge between {start:g} and {end:g} s")
+    return float(np.mean(np.interp(edges, time, waves["v(xdut.skip)"]) > vdd / 2))
+
+
 def dcm_share(waves, start, end, vdd):
     """Share of the PMOS turn-ons between start and end that the NMOS let go of more than FALL_SPAN before,
     because the zcd turned it off; in CCM it turns off only at the clock, a dead time ahead of the PMOS."""
@@ -598,6 +613,7 @@ def figures(name, waves, vdd):
             found["reverse_ma"] = measure.reverse_peak(waves["i(vil)"][window]) * 1e3
             found |= ring_figures(waves, start, end, vdd, found["fsw_mhz"] * 1e6)
         found["dcm_cycles_pct"] = dcm_share(waves, start, end, vdd) * 100
+        found["skipped_cycles_pct"] = skipped_share(waves, start, end, vdd) * 100
         found |= stress(waves, start, end) | edge_figures(waves, start, end, vdd)
     elif name in ("load_step", "release"):
         step = bench["step"]
@@ -704,7 +720,7 @@ def run(name, env, load=None, trim=None, since=None):
     after = os.times()
     seconds = after.children_user + after.children_system - before.children_user - before.children_system
     found = {"trim_code": code, "trim_fsw_mhz": fsw / 1e6, "held_nodes": len(held), "start_vc_v": vc,
-             "start_ramp_v": float(start["xdut.ramp"]), "first_runs": probes, "cpu_seconds": seconds,
+             "start_ramp_v": float(start.get("xdut.ramp", ramp[0])), "first_runs": probes, "cpu_seconds": seconds,
              "attempt": attempt}
     return found | figures(name, waves, float(env["vdd"]))
 

@@ -446,3 +446,24 @@ def test_dcm_share_without_a_turn_on_fails():
     waves["v(xdut.gp)"] = 3.3 + 0 * waves["time"]
     with pytest.raises(converter.BenchError, match="no PMOS turn-on"):
         converter.dcm_share(waves, 0.3e-6, 1.9e-6, 3.3)
+
+
+def clocked_waves(skips):
+    """A 4 MHz clock, high for the first 10 ns of each period, and skip high through the periods listed."""
+    time = np.arange(0, 1e-6, 0.5e-9)
+    phase = np.mod(time, 250e-9)
+    period = (time // 250e-9).astype(int)
+    return {"time": time, "v(xdut.clk)": np.where(phase < 10e-9, 3.3, 0.0),
+            "v(xdut.skip)": np.where(np.isin(period, skips), 3.3, 0.0)}
+
+
+@pytest.mark.parametrize("skips, share", [([], 0.0), ([1], 0.25), ([0, 2, 3], 0.75)])
+def test_skipped_share_counts_the_clock_edges_under_skip(skips, share):
+    assert converter.skipped_share(clocked_waves(skips), 0.0, 1e-6, 3.3) == pytest.approx(share)
+
+
+def test_skipped_share_without_a_clock_edge_fails():
+    waves = clocked_waves([])
+    waves["v(xdut.clk)"] = 0 * waves["time"]
+    with pytest.raises(converter.BenchError, match="no clock edge"):
+        converter.skipped_share(waves, 0.0, 1e-6, 3.3)

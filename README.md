@@ -2,7 +2,7 @@
 
 bodrail is a synchronous buck regulator that converts a 3.0 to 3.6 V supply to 1.2 V at up to 125 mA, switching at 4 MHz, for the SerDes and core rail of an optical-transceiver chip. It is built in IHP SG13G2 with the thick-oxide sg13_hv devices only, and every circuit is a hand-written ngspice netlist at transistor level.
 
-The loop is voltage mode. A PMOS beta multiplier on one rppd resistor biases every OTA, and every OTA has a PMOS input pair, so each OTA's Gm is k/R. The sawtooth comes from an OTA-C integrator whose Gm/C sets the period, so the switching frequency holds over temperature, and a 3-bit trim of the integrator capacitor takes out the process spread of rppd and cap_cmim. A folded-cascode error OTA with a type-III network compares half of Vout with the host's 0.6 V reference. Its output vc is compared with the ramp, and the PWM pulse drives a PMOS high-side and an NMOS low-side switch through a non-overlap cell and tapered drivers, all at the lengths for which the kit rates its hv gates at 3.3 V. The NMOS turns on as soon as sw has fallen after the PMOS turn-off, without waiting for the PMOS gate. A zero-current comparator turns the NMOS off at light load, so the converter runs in DCM at a fixed frequency, and ring_damper joins sw to the output through a resistor near the ring's impedance while both switches are held off in the DCM idle. A droop detector drives a small current across the integrator capacitor on a fast undershoot, and overshoot, its counterpart, takes one out on a fast rise above 1.212 V. por holds both switches off until the reference and the clock are up and avin is above its lockout, and reports that on pgood.
+The loop is voltage mode. A PMOS beta multiplier on one rppd resistor biases every OTA, and every OTA has a PMOS input pair, so each OTA's Gm is k/R. The sawtooth comes from an OTA-C integrator whose Gm/C sets the period, so the switching frequency holds over temperature, and a 3-bit trim of the integrator capacitor takes out the process spread of rppd and cap_cmim. A folded-cascode error OTA with a type-III network compares half of Vout with the host's 0.6 V reference. Its output vc is compared with the ramp, and the PWM pulse drives a PMOS high-side and an NMOS low-side switch through a non-overlap cell and tapered drivers, all at the lengths for which the kit rates its hv gates at 3.3 V. The NMOS turns on as soon as sw has fallen after the PMOS turn-off, without waiting for the PMOS gate. A zero-current comparator turns the NMOS off at light load, so the converter runs in DCM at a fixed frequency, and ring_damper joins sw to the output through a resistor near the ring's impedance while both switches are held off in the DCM idle. A droop detector drives a small current across the integrator capacitor on a fast undershoot, and overshoot, its counterpart, takes one out on a fast rise above 1.212 V. por holds both switches off until the reference and the clock are up and avin is above its lockout, which compares a tap of avin with vref. After the release, softstart ramps the loop's target from 0 V to vref in about 40 us, and the clock's set is skipped while vc lies below the ramp valley, so the first pulses into an empty output stay small. pgood rises once the soft start has passed vref and fb is within 5% of its setting.
 
 ```
  vref ──►┌─────────────┐ vc  ┌──────────┐ rst ┌─────────┐ ┌──────────┐ gp ┌────────┐
@@ -12,8 +12,9 @@ The loop is voltage mode. A PMOS beta multiplier on one rppd resistor biases eve
       └──► droop/overshoot┘        │             │  │          ▲ zc
  ┌──────────────── core ───────────┴─────────────┘  │      zcd ◄── sw, pgnd
  │ bias_beta (rppd) ──► sawtooth: Schmitt + integrator, ftrim[2:0]
- └──► bias currents to every block, bias_ok ──► por ─┘
+ └──► bias currents to every block, bias_ok ──► por ─┴──► softstart ──► ota_fc (second + input), skip ──► pwm_latch
                        ring_damper: sw ── rppd ── fb while both switches are held off in DCM
+                       pgood: fb window against vref, once ss has passed vref and por has released
 ```
 
 The inductor (1 uH, 50 mOhm) and the output capacitor (2.2 uF, 10 mOhm) are off chip. doc/ holds the datasheet (doc/datasheet.rst) with its curves, the port note that lists the changes from the published OTA-R design (doc/port_note.rst), the design review and the design notes.
@@ -28,17 +29,17 @@ The inductor (1 uH, 50 mOhm) and the output capacitor (2.2 uF, 10 mOhm) are off 
 | agnd | ground | Controller ground, joined to pgnd at the board |
 | sw | output | Switch node to the inductor |
 | fb | input | Output sense, the top of the on-chip divider. ring_damper returns its current here in the DCM idle (a few mA for a few ns) |
-| vref | input | 0.6 V reference from the host, held at 0.2 V until pgood rises and then ramped (see start-up) |
+| vref | input | 0.6 V reference from the host, static from power-up. The gates of ota_fc, softstart, por, pgood and the sawtooth's buffer are its only load |
 | ftrim0 to ftrim2 | input | Frequency trim code, static avin or agnd levels, set once per die |
-| pgood | output | High once por has released the switches (avin above its lockout, reference and clock running), avin-level CMOS |
+| pgood | output | High about 5 us after por has released, the soft start has passed vref and fb has risen above 95% of its setting (1.14 V); low at once on lockout and about 5 us after fb falls below 90% (1.08 V). avin-level CMOS |
 
 ## Start-up
 
-There is no soft start on chip yet, so the host must bring vref up. It holds vref at 0.2 V while VIN comes up and waits for pgood. 1 us after pgood it raises vref at 30 mV/us to 0.54 V and at 6 mV/us from there to 0.6 V (22.3 us in all). Vout follows at twice that rate, which takes about 130 mA into the 2.2 uF output capacitor, and the slow last 10% lets the loop's lag on the ramp die out before Vout reaches its setting.
+vref stands at 0.6 V from power-up, as the specification's bench supplies it, and bodrail starts by itself as VIN rises. bias_beta starts and raises bias_ok, the sawtooth runs (its thresholds are fractions of 2.5 vref), and por counts clock pulses while avin is above its lockout. The lockout compares an rppd tap of avin with vref, so it rises at 4.75 vref (2.85 V) and falls at 4.42 vref (2.65 V). Until por releases, both switches are off, the soft-start capacitor is held empty and softstart holds vc at about 0.524 V, just under the ramp valley.
 
-vref must not wait at 0 V. The sawtooth's thresholds are fractions of 2.5 vref, so with vref at 0 V the clock does not run, and por, which counts clock pulses, never releases. With vref held still (`make por_vref`, extracted core, 2026-12-24), por stayed low at 0.05 V at all four corners and at 0.1 V at slow_hot, and released at 0.15 and 0.2 V at all four. An earlier order that held vref at 0 V until pgood could therefore never start.
+After the release, softstart charges its 3.4 pF capacitor with 1/20 of vref over a 600 kOhm rppd string, so ss reaches vref in 20 RC, about 43 us at tt. ss drives a second PMOS beside ota_fc's non-inverting input, and the lower of ss and vref sets the loop's target, so Vout follows 2 ss from the first cycle and the integrator never winds up. pwm_latch's reset blank makes a pulse on every clock, which into an empty output would drive the inductor to about 240 mA, so the clock's set is skipped while a 20 ns copy of vc lies below about 0.56 V. Once ss has passed vref and fb has stood above 1.14 V for about 5 us, pgood rises. droop waits for pgood, because its trip pair reads tripped at the low fb of the soft start. A dip of avin below the lockout turns both switches off, drops pgood and empties the capacitor, so the next start is soft as well.
 
-The power-up has not been run to the end with this order and the present compensator: a run at tt did not finish within the bench's 60 minutes on a machine shared with CI (`make powerup`, 2026-12-24; signoff/pending, powerup_order). The runs of the second cut (`make powerup`, extracted core, 2026-12-23) started just after a por release that the run assumed, with the output discharged, both switches off, a 120 Ohm load and vref ramped from 0 V. Vout peaked at 1.2102 V at tt, 1.2139 V at slow_hot and 1.2135 V at slow_cold, under the 1.224 V limit, but at the end of the 35 us run vc still moved 16 to 21 mV in 2 us, so none of them passed its settle check. The first pulses took 0.92 to 1.26 A, because vc starts from the por clamp below the ramp valley. The fast_cold run did not finish. With vref present at 0.6 V from the start, which the start-up order avoids, the run at tt put 2.35 A into the inductor and took Vout to 1.553 V, with 5.75 V across the power PMOS.
+POWERUP_RESULTS
 
 ## Results
 
@@ -216,9 +217,9 @@ The project needs ngspice (45), the IHP SG13G2 kit under `$PDK_ROOT`, Magic and 
 | `make` | Runs the convert bench at the typical corner and prints Vout, efficiency and frequency |
 | `make extracted` | Builds the core's layout, extracts it and merges its fingers (build/extracted/core_merged.spice) |
 | `make test` | What CI runs: pytest, then `signoff run` on each configuration in signoff/, then prints signoff/pending |
-| `make release`, `make powerup`, `make crossings`, `make por_vref` | Runs kept out of CI, from runs/extra.toml (results above) |
-| `make efficiency`, `make load_step_png`, `make startup_png`, `make model_png` | Runs for the datasheet's curves, and the curves drawn from them (scripts/plots.py, which needs matplotlib from requirements-plots.txt) |
-| `make plots` | Redraws the five curves from the runs already in build/ |
+| `make release`, `make powerup`, `make crossings`, `make por_vref`, `make lockout_mismatch` | Runs kept out of CI, from runs/extra.toml (results above) |
+| `make efficiency`, `make load_step_png`, `make startup_png`, `make model_png`, `make powerup_png` | Runs for the datasheet's curves, and the curves drawn from them (scripts/plots.py, which needs matplotlib from requirements-plots.txt); powerup_png draws from the runs of `make powerup` |
+| `make plots` | Redraws the six curves from the runs already in build/ |
 | `make layout_png` | Redraws doc/core_layout.png from the layout |
 | `signoff sim signoff/bodrail.toml BENCH --corner tt` | One bench at one corner, while designing |
 
