@@ -147,7 +147,7 @@ Recommended operating conditions
 Electrical characteristics
 --------------------------
 
-The figures cover four corners: tt (typical models, 3.3 V, 27 °C), slow_hot (ss, 3.0 V, 105 °C), slow_cold (ss, 3.0 V, -40 °C) and fast_cold (ff, 3.6 V, -40 °C). The slow corners take the high rppd and cap_cmim corners and fast_cold the low ones. Typ is the tt figure, and min and max are taken over the four corners. The converter runs use the application circuit below with vref at 0.6 V and the trim code that the trim search picks at each corner. Every figure comes from the clean-clone CI run of commit f17df60 (``signoff run signoff/bodrail.toml``). In the benches marked "extracted core" the drawn core (bias_beta and the sawtooth) is simulated from its extracted netlist and every other block from its schematic.
+The figures cover four corners: tt (typical models, 3.3 V, 27 °C), slow_hot (ss, 3.0 V, 105 °C), slow_cold (ss, 3.0 V, -40 °C) and fast_cold (ff, 3.6 V, -40 °C). The slow corners take the high rppd and cap_cmim corners and fast_cold the low ones. Typ is the tt figure, and min and max are taken over the four corners. The converter runs use the application circuit below with vref at 0.6 V and the trim code that the trim search picks at each corner. Each row names its run. Most come from the clean-clone CI run of commit f17df60 (``signoff run signoff/bodrail.toml``). The rows of por, the lockout, the soft start and pgood come from ``signoff sim`` runs of their block benches on 2026-12-25, made with the cells of this release, because those blocks changed after that CI run. In the benches marked "extracted core" the drawn core (bias_beta and the sawtooth) is simulated from its extracted netlist and every other block from its schematic.
 
 .. list-table::
    :header-rows: 1
@@ -244,23 +244,65 @@ The figures cover four corners: tt (typical models, 3.3 V, 27 °C), slow_hot (ss
      - uA
      - CI of f17df60, startup, extracted core
    * - VIN at which por releases, 100 us ramp (lockout rising)
-     - 2.767
-     - 2.886
-     - 2.955
+     - 2.862
+     - 2.863
+     - 2.866
      - V
-     - CI of f17df60, startup, extracted core
+     - startup, ``signoff sim`` of 2026-12-25, extracted core
    * - por release after VIN reaches 3.0 V, the later of the two ramps
      - 0.88
      - 1.11
      - 1.39
      - us
-     - CI of f17df60, startup, extracted core
+     - startup, ``signoff sim`` of 2026-12-25, extracted core
    * - VIN at which por asserts and pgood falls, VIN dipping slowly to 2.4 V (lockout falling)
-     - 2.504
-     - 2.613
-     - 2.693
+     - 2.625
+     - 2.629
+     - 2.635
      - V
-     - CI of f17df60, startup, extracted core
+     - startup, ``signoff sim`` of 2026-12-25, extracted core
+   * - Lockout hysteresis, the dip's return less its fall
+     - 0.227
+     - 0.238
+     - 0.247
+     - V
+     - startup, ``signoff sim`` of 2026-12-25, extracted core
+   * - Soft start, por release to ss at vref
+     - 34.3
+     - 42.7
+     - 52.5
+     - us
+     - softstart, ``signoff sim`` of 2026-12-25, schematic
+   * - vc held while por is low, 40 uA into vc
+     - 0.5246
+     - 0.5248
+     - 0.5253
+     - V
+     - softstart, ``signoff sim`` of 2026-12-25, schematic
+   * - Skip threshold on vc, falling vc
+     - 0.5540
+     - 0.5541
+     - 0.5542
+     - V
+     - softstart, ``signoff sim`` of 2026-12-25, schematic
+   * - pgood threshold on fb, rising
+     - 1.1415
+     - 1.1416
+     - 1.1417
+     - V
+     - pgood, ``signoff sim`` of 2026-12-25, schematic
+   * - pgood threshold on fb, falling
+     - 1.0786
+     - 1.0788
+     - 1.0789
+     - V
+     - pgood, ``signoff sim`` of 2026-12-25, schematic
+   * - pgood delay after the soft start passes vref with fb good
+     - 4.79
+     - 5.19
+     - 7.59
+     - us
+     - pgood, ``signoff sim`` of 2026-12-25, schematic
 
 Note 1. The efficiency takes the power stored in the output filter over the measuring window off the input power (scripts/converter.py), because the filter's energy still changes slightly across the window.
 
@@ -402,7 +444,11 @@ Curves
 
 .. figure:: reference_startup.png
 
-   Reference start-up and por release on the fast (1 us) VIN ramp at tt, with vref held at 0.6 V (``make startup_png``, extracted core).
+   Reference start-up and por release on the fast (1 us) VIN ramp at tt, with vref held at 0.6 V (``make startup_png`` of 2026-12-25, extracted core).
+
+.. figure:: powerup.png
+
+   Power-up at tt into 120 and 12 Ohm, VIN from 0 to 3.3 V in 10 us with vref static at 0.6 V (``make powerup`` of 2026-12-25, drawn by scripts/plots.py as ``make powerup_png`` does, extracted core).
 
 .. figure:: bode.png
 
@@ -422,9 +468,8 @@ Known limitations
 The items below are open in the project's list of unmet figures. The crossings are block benches run once at ff_hot_low (ff, 3.0 V, 105 °C), ss_bcs_hot (ss with best-case passives, 3.0 V, 105 °C) and ff_wcs_cold (ff with worst-case passives, 3.6 V, -40 °C) by ``make crossings`` on 2026-12-23, with the core extracted where the bench uses it.
 
 - The power PMOS and the series PMOS of ring_damper see up to 4.65 V VDS and the PMOS 4.46 V VGD at fast_cold, above the 3.3 V rating, for under 1.3 ns after each PMOS turn-off while sw undershoots to about -1.1 V (CI of f17df60, extracted core).
-- The power-up with vref waiting at 0.2 V has not given a figure with the present compensator: a run at tt did not finish within the bench's 60 minutes on a shared machine (``make powerup``, 2026-12-24). The runs of the second cut, with vref ramped from 0 V after a release that the run assumed, peaked at 1.2102 V (tt), 1.2139 V (slow_hot) and 1.2135 V (slow_cold) but did not settle within 35 us, the fast_cold run did not finish, and the first pulses took 0.92 to 1.26 A, because vc starts from the por clamp below the ramp valley.
+POWERUP_LIMITATION
 - After the 40 to 125 mA step the cycle-averaged Vout still moves 3.2 mV (tt), 14.1 mV (slow_hot), 17.2 mV (slow_cold) and 6.4 mV (fast_cold) in the 2 us up to 6 us after the step, against 2 mV planned, and up to 12.8 mV over the 8 mismatch samples at tt (CI of f17df60, load_step, extracted core). The step's deviation and recovery are met.
 - After a release from 125 to 40 mA, Vout peaks at 1.2245 V (tt), 1.2254 V (slow_hot) and 1.2265 V (slow_cold), above the 1.224 V top of the regulation band, and at 1.2221 V at fast_cold. It comes back within 1% after 5.0 to 9.0 us, but first falls to 1.1756 to 1.1847 V, and has not settled 12 us after the release (``make release``, extracted core, 2026-12-24; README, load release). The release was not run over mismatch.
 - The zcd trips at 14.4 mA at ff_wcs_cold and 22.7 mA at ss_bcs_hot against 15 to 20 mA (zcd bench at the crossings, 2026-12-24). A 20-sample mismatch run of the zcd bench at tt gave a trip sigma of 3.7 mA, so the window holds in about half the dies (schematic). The light_load bench was not run at the crossings or over mismatch, so the reverse current there is not known.
 - ota_fc keeps 60 dB of gain only down to 0.425 V at ss_bcs_hot, against 0.4 V planned (``make crossings``).
-- The lockout compares a tap of avin with vref, so while the host holds vref at 0.2 V it would rise near 0.95 V instead of 2.85 V (divider ratio, not simulated). Until the on-chip soft start lets vref stand at 0.6 V from power-up, only bias_ok and the clock count hold the switches off during that wait.

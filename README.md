@@ -167,7 +167,7 @@ Every run comes back within 1% well inside 20 us, but every peak except fast_col
 
 ### Crossings
 
-`make crossings` runs each block bench once at ff_hot_low (ff, 3.0 V, 105 C), ss_bcs_hot (ss with best-case passives, 3.0 V, 105 C) and ff_wcs_cold (ff with worst-case passives, 3.6 V, -40 C). Runs of 2026-12-23, except the dead-time, zcd and ring_damper rows, which were run again on 2026-12-24 with the switching stage at rated lengths (`signoff sim runs/extra.toml zcd deadtime ring_damper`, schematic), and the por row, which comes from the startup bench on 2026-12-25 with the lockout against vref (`signoff sim runs/extra.toml startup`, por schematic, extracted core); the misses are listed in signoff/pending.
+`make crossings` runs each block bench once at ff_hot_low (ff, 3.0 V, 105 C), ss_bcs_hot (ss with best-case passives, 3.0 V, 105 C) and ff_wcs_cold (ff with worst-case passives, 3.6 V, -40 C). Runs of 2026-12-23, except the dead-time, zcd and ring_damper rows, which were run again on 2026-12-24 with the switching stage at rated lengths (`signoff sim runs/extra.toml zcd deadtime ring_damper`, schematic), and the por, lockout, softstart and pgood rows, which come from the startup, softstart and pgood benches on 2026-12-25 (`signoff sim runs/extra.toml startup softstart pgood`, schematic, the startup bench with the core extracted); the misses are listed in signoff/pending. softstart's supply while por is low is the project's own budget of about 30 uA, missed at every corner as well.
 
 | Figure | ff_hot_low | ss_bcs_hot | ff_wcs_cold |
 |---|---|---|---|
@@ -188,6 +188,13 @@ Every run comes back within 1% well inside 20 us, but every peak except fast_col
 | ota_fc swing low (V) | 0.375 | 0.425 (missed) | 0.25 |
 | droop trip (mV) / current (uA) | 7.33 / 0.19 | 7.20 / 0.24 | 8.95 / 0.09 |
 | droop supply (uA) | 52.5 (missed) | 68.1 (missed) | 28.0 |
+| Lockout fall on the dip / hysteresis (V) | 2.635 / 0.225 | 2.637 / 0.220 | 2.620 / 0.257 |
+| Soft start, release to vref (us) | 43.65 | 35.49 | 50.90 |
+| vc hold with 40 uA in / out (V) | 0.5249 / 0.5239 | 0.5259 / 0.5248 | 0.5244 / 0.5236 |
+| Skip threshold, falling / rising vc (V) | 0.5539 / 0.5627 | 0.5550 / 0.5633 | 0.5535 / 0.5631 |
+| softstart supply, por high / low (uA) | 16.8 / 112.5 (missed) | 21.6 / 145.9 (missed) | 9.6 / 60.6 (missed) |
+| pgood rise / fall threshold on fb (V) | 1.1416 / 1.0790 | 1.1416 / 1.0791 | 1.1419 / 1.0787 |
+| pgood delay after the soft start passes vref (us) | 3.94 | 2.79 | 9.09 |
 
 ### CPU time
 
