@@ -60,7 +60,10 @@ xmhn ho ha agnd agnd sg13_hv_nmos w=20u l=1u ng=4
 xchc ha ho cap_cmim w=18.26u l=18.26u
 
 * hold switch
+* ho is pulled to agnd while the hold is off, because with its bias gone the output stage leaves it
+* floating, and the converter's operating point then failed to converge.
 xmhw ho por vc agnd sg13_hv_nmos w=4u l=0.5u ng=1
+xmhz ho por_n agnd agnd sg13_hv_nmos w=0.5u l=0.6u ng=1
 
 * vc filter into the skip comparator, 20 ns with the pair's gate
 xrf vc vcf agnd rppd w=1u l=464u b=0

@@ -469,3 +469,6 @@ Vout ran ahead of the soft start
 
 Skipped clocks in steady DCM
    light_load now prints the share of clock edges at which skip was high (skipped_cycles_pct, row skip_steady). In the first light_load run at tt with the top cell wired, skip never rose above 0.22 V.
+
+Floating hold output in the held operating point
+   The first clean-clone CI run with the new cells stalled in the held operating point of one load_step mismatch sample (trim code 5), where dynamic gmin stepping failed. While por is high, softstart's hold output stage has no bias, so its output node ho floated between off devices. The same deck with ho held at 0 V converged at once. ho is now pulled to agnd while the hold is off, and the converter benches hold it at 0 V as well.

@@ -49,7 +49,7 @@ HOLD = {
     "xdut.xzcl.q": "vdd", "xdut.xzcl.qb": "0",
     "xdut.ramp": "0.8", "xdut.clk": "0", "xdut.xcore.xsaw.x1": "0", "xdut.xcore.xsaw.o1": "vdd",
     "xdut.xcore.xbias.st": "0",
-    "xdut.ss": "vdd", "xdut.skip": "0", "xdut.xpg.dly": "vdd",
+    "xdut.ss": "vdd", "xdut.skip": "0", "xdut.xpg.dly": "vdd", "xdut.xss.ho": "0",
 }
 
 # Guesses for the typical operating point, from the block benches at tt
