@@ -472,3 +472,9 @@ Skipped clocks in steady DCM
 
 Floating hold output in the held operating point
    The first clean-clone CI run with the new cells stalled in the held operating point of one load_step mismatch sample (trim code 5), where dynamic gmin stepping failed. While por is high, softstart's hold output stage has no bias, so its output node ho floated between off devices. The same deck with ho held at 0 V converged at once. ho is now pulled to agnd while the hold is off, and the converter benches hold it at 0 V as well.
+
+vc wound down in the restart
+   In the restart at tt (VIN dipped to 2.0 V with 12 Ohm, make powerup), Vout had fallen to 0.79 V by the release, so ss started well below inn. softstart's hold lets go of vc at the release, ota_fc then pulled vc down to 0.03 V, and when 2 ss caught up with Vout near 0.38 V, vc needed about 3 us to climb back to the valley. Vout fell 110 mV behind 2 ss and then caught up with the inductor 126 mA above the load, under the 150 mA planned, so the restart stayed soft. Holding vc at the valley until ss has reached inn would remove the lag; it is not built (pending list, restart).
+
+The first gate figure of the restart
+   The restart's first reading of the gates while por was low gave 2.01 V, from a PMOS pulse that was under way when por_n fell and ended 3.1 ns later. The gates are now judged from 20 ns after por_n falls.

@@ -217,7 +217,7 @@ The third cut was read as landed and run once from a clean clone (SIGNOFF PASS, 
      - Soft start into an empty output: the 12 ns reset blank makes a pulse every cycle, so with Vout near 0 the inductor reaches about 240 mA whatever the soft start asks.
      - high
      - The clock's set is skipped while vc lies below the ramp valley, and vc is held just under the valley while por is low.
-     - Not built yet (signoff/pending, pulse_skip and softstart).
+     - make powerup at tt (2026-12-25, extracted core): the inductor peaked 121.8 mA above the load into 12 Ohm and 138.6 mA into 120 Ohm, and Vout rose monotonically (largest fall of its 1 us mean 0.67 and 2.46 mV). The runs at the other corners did not finish (signoff/pending, powerup). softstart bench in CI for the hold and the skip threshold; light_load in CI for the skip in steady DCM (row skip_steady).
    * - 21
      - After a release from 125 to 40 mA the DCM loop alone overshoots by tens of millivolts and settles in tens of microseconds.
      - high
@@ -262,4 +262,4 @@ The third cut was read as landed and run once from a clean clone (SIGNOFF PASS, 
      - por never releases at ss_bcs_hot with VIN at 3.0 V, and with vref static the power-up drives amperes into the inductor.
      - high
      - A lockout that rises between 2.70 and 2.95 V at every corner and crossing, an on-chip soft start, pgood from fb.
-     - The lockout compares an rppd tap of avin with vref and rises at 2.857 to 2.868 V and falls 0.22 to 0.26 V lower at the four corners and the three crossings (startup, `signoff sim` of 2026-12-25, por schematic, extracted core; rows lockout_rise and lockout_hysteresis). The soft start, pgood from fb and the power-up are not built yet (signoff/pending, softstart, pgood_window, powerup_order).
+     - The lockout compares an rppd tap of avin with vref and rises at 2.857 to 2.868 V and falls 0.22 to 0.26 V lower at the four corners and the three crossings (startup, `signoff sim` of 2026-12-25, por schematic, extracted core; rows lockout_rise and lockout_hysteresis, and make crossings). With vref static, make powerup at tt peaked at 1.2031 V into 12 Ohm and 1.2031 V into 120 Ohm, and pgood rose at 67.0 and 66.0 us (2026-12-25, extracted core); the other corners did not finish (signoff/pending, powerup).

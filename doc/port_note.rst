@@ -110,4 +110,4 @@ Reference and start-up
 
 The paper makes its 1.24 V reference with an on-chip bandgap (section II.3 and section IV) and describes no start-up sequence. bodrail takes vref at 0.6 V from the host and expects it to be present from power-up, as the specification's bench supplies it. The first cuts had no soft start, so the host had to ramp vref, and a run at tt with vref present from the start put 2.35 A into the inductor and took Vout to 1.553 V (make powerup, extracted core, second cut). Holding vref low instead stopped the clock, whose thresholds follow vref, so por never released.
 
-The soft start is therefore a change from the published design and from the specification, which names it as later work. After por releases, softstart charges a 3.4 pF cap_cmim with 1/20 of vref over a 600 kOhm rppd string, so the ramp time goes as RC and spreads only with the passives (34.3 to 52.5 us from 0 V to vref at the four corners and the three crossings, softstart bench, schematic). The ramp drives a second PMOS beside ota_fc's non-inverting input, so the lower of the ramp and vref sets the target. pwm_latch's 12 ns reset blank makes a pulse on every clock, so a skip comparator on a 20 ns copy of vc blocks the clock's set while vc lies below about 0.56 V, just under the ramp valley, and while por is low vc is held near 0.524 V by an amplifier that softstart switches onto it. por's lockout now compares an rppd tap of avin with vref, so it rises at 2.857 to 2.868 V and falls at 2.620 to 2.637 V at the four corners and the three crossings (startup bench, por schematic, extracted core), where the first lockout, against a PMOS Vsg, never released at ss_bcs_hot. pgood is no longer por_n buffered. It compares an rppd tap of fb with vref (1.14 V rising, 1.08 V falling) and rises about 5 us after the window, the soft start and por all agree (pgood bench, schematic).
+The soft start is therefore a change from the published design and from the specification, which names it as later work. After por releases, softstart charges a 3.4 pF cap_cmim with 1/20 of vref over a 600 kOhm rppd string, so the ramp time goes as RC and spreads only with the passives (34.3 to 52.5 us from 0 V to vref at the four corners and the three crossings, softstart bench, schematic). The ramp drives a second PMOS beside ota_fc's non-inverting input, so the lower of the ramp and vref sets the target. pwm_latch's 12 ns reset blank makes a pulse on every clock, so a skip comparator on a 20 ns copy of vc blocks the clock's set while vc lies below about 0.56 V, just under the ramp valley, and while por is low vc is held near 0.524 V by an amplifier that softstart switches onto it. por's lockout now compares an rppd tap of avin with vref, so it rises at 2.857 to 2.868 V and falls at 2.620 to 2.637 V at the four corners and the three crossings (startup bench, por schematic, extracted core), where the first lockout, against a PMOS Vsg, never released at ss_bcs_hot. pgood is no longer por_n buffered. It compares an rppd tap of fb with vref (1.14 V rising, 1.08 V falling) and rises about 5 us after the window, the soft start and por all agree (pgood bench, schematic). With vref present from the start, the power-up at tt now peaks at 1.2031 V with the inductor at most 138.6 mA above the load (make powerup, extracted core).

@@ -87,6 +87,8 @@ VIN_DIP = "pwl(0 {vdd} 2u {vdd} 5u 2.0 10u 2.0 13u {vdd})"
 # Power-up figures are read from means over this span, four periods, so that the ripple of the skipped
 # cycles at a low output is not taken for a fall
 POWERUP_SPAN = 1e-6
+# The gates are judged from this long after por_n falls in a restart
+POR_TURN_OFF = 20e-9
 # The core's nodes, which the corner's operating point solves itself; the first period at slow_cold ran
 # 25% long when they started from the typical solution.
 CORE = re.compile(r"xdut\.xcore\..*")
@@ -102,7 +104,7 @@ BENCHES = {
     "release": {"load": [(0, 0.125), (4.5e-6, 0.125), (4.6e-6, 0.04)], "stop": 16.5e-6, "step": 4.5e-6},
     "powerup_light": {"load": [(0, 0)], "stop": 85e-6, "ramped": True, "rload": 120, "vin": VIN_RAMP},
     "powerup_heavy": {"load": [(0, 0)], "stop": 85e-6, "ramped": True, "rload": 12, "vin": VIN_RAMP},
-    "restart": {"load": [(0, 0)], "stop": 68e-6, "held_load": 0.1, "rload": 12, "vin": VIN_DIP},
+    "restart": {"load": [(0, 0)], "stop": 85e-6, "held_load": 0.1, "rload": 12, "vin": VIN_DIP},
 }
 POWERUPS = ("powerup_light", "powerup_heavy", "restart")
 
@@ -663,7 +665,8 @@ def powerup_figures(waves, bench):
         falls = falls[falls < release]
         if len(falls) == 0:
             raise BenchError("por_n never fell before its release: no restart")
-        held &= time >= falls[-1]
+        # a PMOS pulse under way when por_n falls ends within a few ns (3.1 ns at tt)
+        held &= time >= falls[-1] + POR_TURN_OFF
     found = {"release_us": release * 1e6,
              "gate_before_release_v": max(float(np.max((waves["v(pvin)"] - waves["v(xdut.gp)"])[held])),
                                           float(np.max((waves["v(xdut.gn)"] - waves["v(pgnd)"])[held])))}

@@ -7,6 +7,8 @@ import sys
 import tomllib
 from pathlib import Path
 
+import numpy as np
+
 try:
     from scripts import converter, measure
 except ImportError:
@@ -305,7 +307,11 @@ def powerup_plot(out, png):
         upper.plot(time, waves["v(vout)"], color=color, linewidth=0.8,
                    label=f"Vout, {label}: up {printed['rise_us']:.1f} us after release, peak {printed['vout_peak_v']:.4f} V")
         upper.axvline(printed["pgood_us"], color=color, linestyle=":", linewidth=0.8)
-        lower.plot(time, waves["i(vil)"] * 1e3, color=color, linewidth=0.4, label=f"Inductor, {label}")
+        # the peak in each 100 ns, because every cycle's ripple drawn in full makes the PNG too large
+        bins = np.floor(waves["time"] / 100e-9).astype(int)
+        starts = np.r_[0, np.nonzero(np.diff(bins))[0] + 1]
+        lower.plot(time[starts], np.maximum.reduceat(waves["i(vil)"], starts) * 1e3, color=color, linewidth=0.6,
+                   label=f"Inductor peak in 100 ns, {label}")
     upper.plot(time, 2 * waves["v(xdut.ss)"], color="gray", linewidth=0.8, label="2 ss (12 Ohm run)")
     upper.axvline(printed["release_us"], color="black", linestyle="--", linewidth=0.8)
     upper.set_ylim(-0.05, 1.35)

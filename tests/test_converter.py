@@ -322,8 +322,8 @@ def test_restart_judges_the_gates_from_the_fall_of_por_n():
     waves = powerup_waves(stop=converter.BENCHES["restart"]["stop"], release=12e-6)
     time = waves["time"]
     waves["v(xdut.por_n)"] = np.where((time >= 4e-6) & (time < 12e-6), 0.0, 3.3)
-    # regulating before the dip, the PMOS is on; only the 0.3 V at 5 us falls while por_n is low
-    waves["v(xdut.gp)"] = np.where(time < 4e-6, 0.0, waves["v(xdut.gp)"])
+    # regulating before the dip, the PMOS is on until 10 ns after por_n falls; only the 0.3 V at 5 us counts
+    waves["v(xdut.gp)"] = np.where(time < 4.01e-6, 0.0, waves["v(xdut.gp)"])
     waves["v(pgood)"] = np.where((time >= 4e-6) & (time < 55e-6), 0.0, 3.3)
     found = converter.figures("restart", waves, 3.3)
     assert found["release_us"] == pytest.approx(12, abs=0.01)

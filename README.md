@@ -39,7 +39,26 @@ vref stands at 0.6 V from power-up, as the specification's bench supplies it, an
 
 After the release, softstart charges its 3.4 pF capacitor with 1/20 of vref over a 600 kOhm rppd string, so ss reaches vref in 20 RC, about 43 us at tt. ss drives a second PMOS beside ota_fc's non-inverting input, and the lower of ss and vref sets the loop's target, so Vout follows 2 ss from the first cycle and the integrator never winds up. pwm_latch's reset blank makes a pulse on every clock, which into an empty output would drive the inductor to about 240 mA, so the clock's set is skipped while a 20 ns copy of vc lies below about 0.56 V. Once ss has passed vref and fb has stood above 1.14 V for about 5 us, pgood rises. droop waits for pgood, because its trip pair reads tripped at the low fb of the soft start. A dip of avin below the lockout turns both switches off, drops pgood and empties the capacitor, so the next start is soft as well.
 
-POWERUP_RESULTS
+The power-up as the specification's bench gives it (`make powerup`: VIN from 0 V to its corner value in 10 us, vref static at 0.6 V from the start, a 120 or 12 Ohm load, every node discharged) ran to the end at tt on 2026-12-25 (extracted core, the other blocks as schematics, before the pull-down on softstart's idle hold output was added). avin follows VIN through the board's 4.7 Ohm and 1 uF, so por releases at 15.9 us. Every row of the configuration is met at tt. The runs at slow_hot, slow_cold and fast_cold were stopped part-way so that CI could finish in the same session, and have no figures (signoff/pending, powerup).
+
+| Figure (make powerup, tt, extracted core) | Limit | 120 Ohm | 12 Ohm |
+|---|---|---|---|
+| por release after VIN starts (us) |  | 15.86 | 15.86 |
+| Release to Vout's 1 us mean at 1.188 V (us) | 30 to 60 | 51.0 | 54.0 |
+| Highest Vout after the release (V) | at most 1.224 | 1.2031 | 1.2031 |
+| Largest fall of the 1 us mean of Vout (mV) | at most 10 | 2.46 | 0.67 |
+| Inductor peak (mA) |  | 149 | 222 |
+| Inductor peak above the load (mA) | at most 150 | 138.6 | 121.8 |
+| pgood after VIN starts (us) | at most 85 | 66.0 | 67.0 |
+| Vout's 1 us mean when pgood rises (V) | at least 1.14 | 1.1833 | 1.1797 |
+| Largest gate drive before the release (V) | at most 0.5 | 0.172 | 0.172 |
+| Vout at the end of the run (V) | 1.176 to 1.224 | 1.2001 | 1.2010 |
+| Largest VDS after the release (V) |  | 4.29 | 4.42 |
+| CPU (s) |  | 6,728 | 6,032 |
+
+The restart (VIN dipped to 2.0 V and back at tt with 12 Ohm, same day) is soft. por fell at 7.4 us and released at 16.3 us, both switches stayed off in between (the PMOS pulse under way when por fell ended 3.1 ns later), the inductor peaked 126 mA above the load and Vout peaked at 1.135 V. The 68 us run ended with Vout at 1.12 V, still climbing along the ramp, so its end figure is missing (the bench now runs 85 us). After the release vc fell to 0.03 V and Vout lagged 2 ss by up to 110 mV before it caught up (signoff/pending, restart).
+
+![power-up at tt](doc/powerup.png)
 
 ## Results
 
