@@ -49,8 +49,14 @@ HOLD = {
     "xdut.xzcl.q": "vdd", "xdut.xzcl.qb": "0",
     "xdut.ramp": "0.8", "xdut.clk": "0", "xdut.xcore.xsaw.x1": "0", "xdut.xcore.xsaw.o1": "vdd",
     "xdut.xcore.xbias.st": "0",
-    "xdut.ss": "vdd", "xdut.skip": "0", "xdut.xpg.dly": "vdd", "xdut.xss.ho": "0",
+    "xdut.ss": "vdd", "xdut.skip": "0", "xdut.xpg.dly": "vdd",
 }
+
+# The held operating point converges or not on small changes since softstart and pgood joined the top cell:
+# in the clean-clone CI of 1081505 it failed for load_step at tt and two mismatch samples with softstart's
+# idle hold output held at 0 V, and without that hold it failed for convert at slow_hot and slow_cold. A
+# start that fails is tried again with the next of these extra holds.
+OP_RETRIES = [{}, {"xdut.xss.ho": "0"}]
 
 # Guesses for the typical operating point, from the block benches at tt
 NODESET = {
@@ -299,11 +305,18 @@ def operating_point(env, name, code, ramp):
     holds["xdut.ramp"] = f"{start_ramp(ramp, vc):.4f}"
     nodeset = " ".join(f"v({core_nodes(node, flat)})={{{value}}}" for node, value in NODESET.items())
     deck = folder / f"{name}_op.sp"
-    deck.write_text("\n".join([
-        f"* {name}, typical operating point", header(env["header"], temp=27, vdd=3.3, typical=True),
-        f'.include "{env["netlist"]}"', fill(circuit(code, bench["load"], bench), holds), f".nodeset {nodeset}",
-        ".control", "save all", "tran 1p 2p", "set filetype=binary", "write operating_point.raw", ".endc", ".end", ""]))
-    run_ngspice(deck, folder / f"{name}_op.log")
+    for attempt, extra in enumerate(OP_RETRIES):
+        deck.write_text("\n".join([
+            f"* {name}, typical operating point", header(env["header"], temp=27, vdd=3.3, typical=True),
+            f'.include "{env["netlist"]}"', fill(circuit(code, bench["load"], bench), holds | extra),
+            f".nodeset {nodeset}", ".control", "save all", "tran 1p 2p", "set filetype=binary",
+            "write operating_point.raw", ".endc", ".end", ""]))
+        try:
+            run_ngspice(deck, folder / f"{name}_op.{attempt}.log")
+            break
+        except BenchError:
+            if attempt == len(OP_RETRIES) - 1:
+                raise
     start = {}
     for node, values in measure.read_raw(folder / "operating_point.raw").items():
         found = re.fullmatch(r"v\((.*)\)", node)
