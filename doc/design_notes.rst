@@ -480,4 +480,4 @@ The first gate figure of the restart
    The restart's first reading of the gates while por was low gave 2.01 V, from a PMOS pulse that was under way when por_n fell and ended 3.1 ns later. The gates are now judged from 20 ns after por_n falls.
 
 Held operating point that flips on small changes
-   The clean-clone CI of 1081505 failed: the held operating point of load_step at tt and of two mismatch samples fell back to ngspice's transient operating point, with ho held at 0 V beside its new pull-down. The same decks without that hold converged at once (load_step at every corner and six of the samples, and light_load at every corner), but without it convert's decks at slow_hot and slow_cold failed, where the CI had passed with it. The converter script now tries the start without the extra hold first and with it after a failure (OP_RETRIES). With the retry, convert's operating points at slow_hot and slow_cold converged at the second try, after the first had spent about 4 minutes of CPU failing, and load_step's at tt at the first (`signoff sim`, 2026-12-25, extracted core). The retry has not yet run in a whole CI run.
+   The clean-clone CI of 1081505 failed: the held operating point of load_step at tt and of two mismatch samples fell back to ngspice's transient operating point, with ho held at 0 V beside its new pull-down. The same decks without that hold converged at once (load_step at every corner and six of the samples, and light_load at every corner), but without it convert's decks at slow_hot and slow_cold failed, where the CI had passed with it. The converter script now tries the start without the extra hold first and with it after a failure (OP_RETRIES). With the retry, convert's operating points at slow_hot and slow_cold converged at the second try, after the first had spent about 4 minutes of CPU failing, and load_step's at tt at the first (`signoff sim`, 2026-12-25, extracted core). The three runs met their rows, except step_settle (3.22 mV at tt, pending list), and took 749, 872 and 890 s of CPU. The retry has not yet run in a whole CI run.
