@@ -416,18 +416,18 @@ The converter was simulated with the board circuit in the table (bench/converter
 Start-up
 ~~~~~~~~
 
-Apply vref at 0.6 V before or with VIN and leave it there. bodrail then starts by itself. As avin rises, bias_beta starts, the sawtooth runs and por counts clock pulses while avin is above the undervoltage lockout. The lockout compares an rppd tap of avin with vref, so its thresholds are 4.75 vref rising and 4.42 vref falling (2.85 and 2.65 V). Until por releases both switches are off, the soft-start capacitor is empty and vc is held just under the ramp valley.
+Apply vref at 0.6 V before or with VIN and leave it there. bodrail then starts by itself. As avin rises, bias_beta starts, the sawtooth runs and por counts clock pulses while avin is above the undervoltage lockout. The lockout compares an rppd tap of avin with vref, so its thresholds are 4.75 vref rising and 4.42 vref falling (2.85 and 2.65 V). Until por releases, the switch logic holds both switches off once avin can drive it, the soft-start capacitor is empty and vc is held just under the ramp valley. At slow_cold, on a VIN ramp of about 10 us, the high-side driver, already supplied from pvin while avin lags behind the board's 4.7 Ohm and 1 uF, turns the power PMOS on once during the ramp, before por releases.
 
 After the release the soft-start voltage rises from 0 V to vref in 20 RC of an rppd string and a cap_cmim, and the loop follows the lower of it and vref. At tt the soft-start voltage reaches vref 42.7 us after the release, and Vout, which lags it slightly, is within 1% of 1.2 V after 51 to 54 us. While vc lies below the ramp valley the clock's set is skipped, so each pulse into the empty output stays small. pgood rises about 5 us after the soft start has passed vref with fb above 1.14 V. A dip of avin below the lockout turns both switches off and empties the soft-start capacitor, and the next start is soft again.
 
 vref must not be held at 0 V. The sawtooth takes its thresholds from vref, so with vref at 0 V no clock pulse comes and por never releases (``make por_vref``, extracted core).
 
-The power-up from 0 V at tt (``make powerup`` of 2026-12-25, extracted core) released por at 15.9 us, 5.9 us after VIN reached 3.3 V, because avin lags VIN behind its 4.7 Ohm and 1 uF. Into 120 Ohm Vout reached 1.188 V 51.0 us after the release, peaked at 1.2031 V and never fell by more than 2.46 mV on its 1 us mean, the inductor peaked 138.6 mA above the load and pgood rose at 66.0 us. Into 12 Ohm the same figures were 54.0 us, 1.2031 V, 0.67 mV, 121.8 mA and 67.0 us. Both gates stayed under 0.172 V of drive until the release. The runs at the other corners did not finish (see Known limitations).
+The power-up from 0 V at tt (``make powerup`` of 2026-12-25, extracted core) released por at 15.9 us, 5.9 us after VIN reached 3.3 V, because avin lags VIN behind its 4.7 Ohm and 1 uF. Into 120 Ohm Vout reached 1.188 V 51.0 us after the release, peaked at 1.2031 V and never fell by more than 2.46 mV on its 1 us mean, the inductor peaked 138.6 mA above the load and pgood rose at 66.0 us. Into 12 Ohm the same figures were 54.0 us, 1.2031 V, 0.67 mV, 121.8 mA and 67.0 us. Both gates stayed under 0.172 V of drive until the release. At slow_cold the PMOS turns on during the ramp (above), and the runs at slow_hot and fast_cold did not finish (see Known limitations).
 
 Frequency trim
 ~~~~~~~~~~~~~~
 
-The trim code is 4·ftrim2 + 2·ftrim1 + ftrim0, where a pin at avin reads 1. Each set bit removes part of the integrator capacitor, so the frequency rises with the code in roughly geometric steps of about 5.9%, with code 4 in the middle. The code is found once per die at 27 °C and 3.3 V and then held over temperature and supply.
+The trim code is 4·ftrim2 + 2·ftrim1 + ftrim0, where a pin at avin reads 1. Each set bit removes part of the integrator capacitor, so the frequency rises with the code, with code 4 in the middle. The steps are uneven, because in the layout the bottom plates of the switched units couple to each other, so a unit that a set bit takes out stays partly in circuit through its neighbour. This is why the search below always runs a neighbouring code too. The code is found once per die at 27 °C and 3.3 V and then held over temperature and supply.
 
 The converter benches find it as a production test would, with the search in scripts/converter.py (trim_search). The core alone is run at code 4 at the corner's process and passives, 27 °C and 3.3 V. A code is computed from that frequency and the 5.9% step, and the core is run at that code and at its neighbour on the side of 4 MHz. The code whose frequency lies nearest 4 MHz is kept, and the converter then runs with it at the corner's own temperature and supply.
 
@@ -468,7 +468,7 @@ Known limitations
 The items below are open in the project's list of unmet figures. The crossings are block benches run once at ff_hot_low (ff, 3.0 V, 105 °C), ss_bcs_hot (ss with best-case passives, 3.0 V, 105 °C) and ff_wcs_cold (ff with worst-case passives, 3.6 V, -40 °C) by ``make crossings`` on 2026-12-23, with the core extracted where the bench uses it.
 
 - The power PMOS and the series PMOS of ring_damper see up to 4.65 V VDS and the PMOS 4.46 V VGD at fast_cold, above the 3.3 V rating, for under 1.3 ns after each PMOS turn-off while sw undershoots to about -1.1 V (CI of f17df60, extracted core).
-- ``make powerup`` ran to the end at tt only. The runs at slow_hot, slow_cold and fast_cold were stopped part-way and have no figures. In the restart after a VIN dip at tt, vc falls to 0.03 V after the release and Vout lags its ramp by up to 110 mV before it catches up, with the inductor 126 mA above the load.
+- ``make powerup`` ran to the end at tt only. At slow_cold the power PMOS turns on during the supply ramp, before por releases, so the power-up fails its gate-drive rows before the release (powerup_light_switches and powerup_heavy_switches; Start-up). The runs at slow_hot and fast_cold were stopped part-way and have no figures. In the restart after a VIN dip at tt, vc falls to 0.03 V after the release and Vout lags its ramp by up to 110 mV before it catches up, with the inductor 126 mA above the load.
 - After the 40 to 125 mA step the cycle-averaged Vout still moves 3.2 mV (tt), 14.1 mV (slow_hot), 17.2 mV (slow_cold) and 6.4 mV (fast_cold) in the 2 us up to 6 us after the step, against 2 mV planned, and up to 12.8 mV over the 8 mismatch samples at tt (CI of f17df60, load_step, extracted core). The step's deviation and recovery are met.
 - After a release from 125 to 40 mA, Vout peaks at 1.2245 V (tt), 1.2254 V (slow_hot) and 1.2265 V (slow_cold), above the 1.224 V top of the regulation band, and at 1.2221 V at fast_cold. It comes back within 1% after 5.0 to 9.0 us, but first falls to 1.1756 to 1.1847 V, and has not settled 12 us after the release (``make release``, extracted core, 2026-12-24; README, load release). The release was not run over mismatch.
 - The zcd trips at 14.4 mA at ff_wcs_cold and 22.7 mA at ss_bcs_hot against 15 to 20 mA (zcd bench at the crossings, 2026-12-24). A 20-sample mismatch run of the zcd bench at tt gave a trip sigma of 3.7 mA, so the window holds in about half the dies (schematic). The light_load bench was not run at the crossings or over mismatch, so the reverse current there is not known.

@@ -263,3 +263,8 @@ The third cut was read as landed and run once from a clean clone (SIGNOFF PASS, 
      - high
      - A lockout that rises between 2.70 and 2.95 V at every corner and crossing, an on-chip soft start, pgood from fb.
      - The lockout compares an rppd tap of avin with vref and rises at 2.857 to 2.868 V and falls 0.22 to 0.26 V lower at the four corners and the three crossings (startup, `signoff sim` of 2026-12-25, por schematic, extracted core; rows lockout_rise and lockout_hysteresis, and make crossings). With vref static, make powerup at tt peaked at 1.2031 V into 12 Ohm and 1.2031 V into 120 Ohm, and pgood rose at 67.0 and 66.0 us (2026-12-25, extracted core); the other corners did not finish (signoff/pending, powerup).
+   * - 30
+     - Power PMOS on once during a 10 us VIN ramp at slow_cold, before por, while avin lags pvin; trim steps uneven from bottom-plate coupling.
+     - medium
+     - Documents narrowed; no circuit change yet.
+     - signoff/pending, powerup; datasheet, frequency trim.

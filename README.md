@@ -2,7 +2,7 @@
 
 bodrail is a synchronous buck regulator that converts a 3.0 to 3.6 V supply to 1.2 V at up to 125 mA, switching at 4 MHz, for the SerDes and core rail of an optical-transceiver chip. It is built in IHP SG13G2 with the thick-oxide sg13_hv devices only, and every circuit is a hand-written ngspice netlist at transistor level.
 
-The loop is voltage mode. A PMOS beta multiplier on one rppd resistor biases every OTA, and every OTA has a PMOS input pair, so each OTA's Gm is k/R. The sawtooth comes from an OTA-C integrator whose Gm/C sets the period, so the switching frequency holds over temperature, and a 3-bit trim of the integrator capacitor takes out the process spread of rppd and cap_cmim. A folded-cascode error OTA with a type-III network compares half of Vout with the host's 0.6 V reference. Its output vc is compared with the ramp, and the PWM pulse drives a PMOS high-side and an NMOS low-side switch through a non-overlap cell and tapered drivers, all at the lengths for which the kit rates its hv gates at 3.3 V. The NMOS turns on as soon as sw has fallen after the PMOS turn-off, without waiting for the PMOS gate. A zero-current comparator turns the NMOS off at light load, so the converter runs in DCM at a fixed frequency, and ring_damper joins sw to the output through a resistor near the ring's impedance while both switches are held off in the DCM idle. A droop detector drives a small current across the integrator capacitor on a fast undershoot, and overshoot, its counterpart, takes one out on a fast rise above 1.212 V. por holds both switches off until the reference and the clock are up and avin is above its lockout, which compares a tap of avin with vref. After the release, softstart ramps the loop's target from 0 V to vref in about 40 us, and the clock's set is skipped while vc lies below the ramp valley, so the first pulses into an empty output stay small. pgood rises once the soft start has passed vref and fb is within 5% of its setting.
+The loop is voltage mode. A PMOS beta multiplier on one rppd resistor biases every OTA, and every OTA has a PMOS input pair, so each OTA's Gm is k/R. The sawtooth comes from an OTA-C integrator whose Gm/C sets the period, so the switching frequency holds over temperature, and a 3-bit trim of the integrator capacitor takes out the process spread of rppd and cap_cmim. A folded-cascode error OTA with a type-III network compares half of Vout with the host's 0.6 V reference. Its output vc is compared with the ramp, and the PWM pulse drives a PMOS high-side and an NMOS low-side switch through a non-overlap cell and tapered drivers, all at the lengths for which the kit rates its hv gates at 3.3 V. The NMOS turns on as soon as sw has fallen after the PMOS turn-off, without waiting for the PMOS gate. A zero-current comparator turns the NMOS off at light load, so the converter runs in DCM at a fixed frequency, and ring_damper joins sw to the output through a resistor near the ring's impedance while both switches are held off in the DCM idle. A droop detector drives a small current across the integrator capacitor on a fast undershoot, and overshoot, its counterpart, takes one out on a fast rise above 1.212 V. por holds the switch logic off until the reference and the clock are up and avin is above its lockout, which compares a tap of avin with vref. After the release, softstart ramps the loop's target from 0 V to vref in about 40 us, and the clock's set is skipped while vc lies below the ramp valley, so the first pulses into an empty output stay small. pgood rises once the soft start has passed vref and fb is within 5% of its setting.
 
 ```
  vref ──►┌─────────────┐ vc  ┌──────────┐ rst ┌─────────┐ ┌──────────┐ gp ┌────────┐
@@ -35,11 +35,11 @@ The inductor (1 uH, 50 mOhm) and the output capacitor (2.2 uF, 10 mOhm) are off 
 
 ## Start-up
 
-vref stands at 0.6 V from power-up, as the specification's bench supplies it, and bodrail starts by itself as VIN rises. bias_beta starts and raises bias_ok, the sawtooth runs (its thresholds are fractions of 2.5 vref), and por counts clock pulses while avin is above its lockout. The lockout compares an rppd tap of avin with vref, so it rises at 4.75 vref (2.85 V) and falls at 4.42 vref (2.65 V). Until por releases, both switches are off, the soft-start capacitor is held empty and softstart holds vc at about 0.524 V, just under the ramp valley.
+vref stands at 0.6 V from power-up, as the specification's bench supplies it, and bodrail starts by itself as VIN rises. bias_beta starts and raises bias_ok, the sawtooth runs (its thresholds are fractions of 2.5 vref), and por counts clock pulses while avin is above its lockout. The lockout compares an rppd tap of avin with vref, so it rises at 4.75 vref (2.85 V) and falls at 4.42 vref (2.65 V). Until por releases, the switch logic holds both switches off once avin can drive it, the soft-start capacitor is held empty and softstart holds vc at about 0.524 V, just under the ramp valley. At slow_cold, on a VIN ramp of about 10 us, the high-side driver, already supplied from pvin while avin lags behind the board's 4.7 Ohm and 1 uF, turns the power PMOS on once during the ramp, before por releases.
 
 After the release, softstart charges its 3.4 pF capacitor with 1/20 of vref over a 600 kOhm rppd string, so ss reaches vref in 20 RC, about 43 us at tt. ss drives a second PMOS beside ota_fc's non-inverting input, and the lower of ss and vref sets the loop's target, so Vout follows 2 ss from the first cycle and the integrator never winds up. pwm_latch's reset blank makes a pulse on every clock, which into an empty output would drive the inductor to about 240 mA, so the clock's set is skipped while a 20 ns copy of vc lies below about 0.56 V. Once ss has passed vref and fb has stood above 1.14 V for about 5 us, pgood rises. droop waits for pgood, because its trip pair reads tripped at the low fb of the soft start. A dip of avin below the lockout turns both switches off, drops pgood and empties the capacitor, so the next start is soft as well.
 
-The power-up as the specification's bench gives it (`make powerup`: VIN from 0 V to its corner value in 10 us, vref static at 0.6 V from the start, a 120 or 12 Ohm load, every node discharged) ran to the end at tt on 2026-12-25 (extracted core, the other blocks as schematics, before the pull-down on softstart's idle hold output was added). avin follows VIN through the board's 4.7 Ohm and 1 uF, so por releases at 15.9 us. Every row of the configuration is met at tt. The runs at slow_hot, slow_cold and fast_cold were stopped part-way so that CI could finish in the same session, and have no figures (signoff/pending, powerup).
+The power-up as the specification's bench gives it (`make powerup`: VIN from 0 V to its corner value in 10 us, vref static at 0.6 V from the start, a 120 or 12 Ohm load, every node discharged) ran to the end at tt on 2026-12-25 (extracted core, the other blocks as schematics, before the pull-down on softstart's idle hold output was added). avin follows VIN through the board's 4.7 Ohm and 1 uF, so por releases at 15.9 us. Every row of the configuration is met at tt. At slow_cold the power PMOS turns on during the supply ramp, before por releases, so the gate-drive rows before the release (powerup_light_switches and powerup_heavy_switches) fail there. The run that showed it (the same ramp at slow_cold, extracted core, the other blocks as schematics) had a current sink for its load, which drew nothing with the output still near 0 V, where a 120 or 12 Ohm load draws almost nothing either. The runs at slow_hot and fast_cold were stopped part-way so that CI could finish in the same session, and have no figures (signoff/pending, powerup).
 
 | Figure (make powerup, tt, extracted core) | Limit | 120 Ohm | 12 Ohm |
 |---|---|---|---|
