@@ -481,3 +481,9 @@ The first gate figure of the restart
 
 Held operating point that flips on small changes
    The clean-clone CI of 1081505 failed: the held operating point of load_step at tt and of two mismatch samples fell back to ngspice's transient operating point, with ho held at 0 V beside its new pull-down. The same decks without that hold converged at once (load_step at every corner and six of the samples, and light_load at every corner), but without it convert's decks at slow_hot and slow_cold failed, where the CI had passed with it. The converter script now tries the start without the extra hold first and with it after a failure (OP_RETRIES). With the retry, convert's operating points at slow_hot and slow_cold converged at the second try, after the first had spent about 4 minutes of CPU failing, and load_step's at tt at the first (`signoff sim`, 2026-12-25, extracted core). The three runs met their rows, except step_settle (3.22 mV at tt, pending list), and took 749, 872 and 890 s of CPU. The retry has not yet run in a whole CI run.
+
+Power PMOS on during the supply ramp at slow_cold
+   At slow_cold, on a VIN ramp of about 10 us, the power PMOS turns on once before por releases (README, start-up). The cause: the drivers are supplied from pvin, while avin lags pvin behind the board's 4.7 Ohm and 1 uF, so deadtime cannot yet drive dp, which floats, and the high-side driver resolves a floating dp towards gp low. por acts on the logic in the avin domain, and nothing in the pvin domain holds gp at pvin while avin is that low. No fix is built, so powerup_light_switches and powerup_heavy_switches stay open at slow_cold (signoff/pending, powerup). A fix would have to hold dp low, or gp at pvin, from the pvin domain until avin can drive deadtime. For example, a weak pull-down on dp that deadtime overrides.
+
+Uneven trim steps in the layout
+   The trim steps are uneven on the extracted core, while on the schematic the three bits weigh 1, 2 and 4. In the layout the bottom-plate nets of the switched units couple to each other, so a unit that a set bit takes out stays partly in circuit through its neighbour. The trim search already runs a neighbouring code next to its first guess and keeps the one nearer 4 MHz. The layout is unchanged.

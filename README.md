@@ -39,7 +39,7 @@ vref stands at 0.6 V from power-up, as the specification's bench supplies it, an
 
 After the release, softstart charges its 3.4 pF capacitor with 1/20 of vref over a 600 kOhm rppd string, so ss reaches vref in 20 RC, about 43 us at tt. ss drives a second PMOS beside ota_fc's non-inverting input, and the lower of ss and vref sets the loop's target, so Vout follows 2 ss from the first cycle and the integrator never winds up. pwm_latch's reset blank makes a pulse on every clock, which into an empty output would drive the inductor to about 240 mA, so the clock's set is skipped while a 20 ns copy of vc lies below about 0.56 V. Once ss has passed vref and fb has stood above 1.14 V for about 5 us, pgood rises. droop waits for pgood, because its trip pair reads tripped at the low fb of the soft start. A dip of avin below the lockout turns both switches off, drops pgood and empties the capacitor, so the next start is soft as well.
 
-The power-up as the specification's bench gives it (`make powerup`: VIN from 0 V to its corner value in 10 us, vref static at 0.6 V from the start, a 120 or 12 Ohm load, every node discharged) ran to the end at tt on 2026-12-25 (extracted core, the other blocks as schematics, before the pull-down on softstart's idle hold output was added). avin follows VIN through the board's 4.7 Ohm and 1 uF, so por releases at 15.9 us. Every row of the configuration is met at tt. At slow_cold the power PMOS turns on during the supply ramp, before por releases, so the gate-drive rows before the release (powerup_light_switches and powerup_heavy_switches) fail there. The run that showed it (the same ramp at slow_cold, extracted core, the other blocks as schematics) had a current sink for its load, which drew nothing with the output still near 0 V, where a 120 or 12 Ohm load draws almost nothing either. The runs at slow_hot and fast_cold were stopped part-way so that CI could finish in the same session, and have no figures (signoff/pending, powerup).
+The power-up as the specification's bench gives it (`make powerup`: VIN from 0 V to its corner value in 10 us, vref static at 0.6 V from the start, a 120 or 12 Ohm load, every node discharged) ran to the end at tt on 2026-12-25 (extracted core, the other blocks as schematics, before the pull-down on softstart's idle hold output was added). avin follows VIN through the board's 4.7 Ohm and 1 uF, so por releases at 15.9 us. Every row of the configuration is met at tt. At slow_cold the PMOS turn-on in the supply ramp (above) fails the gate-drive rows before the release, powerup_light_switches and powerup_heavy_switches. The run that showed it (the same ramp at slow_cold, extracted core, the other blocks as schematics) had a current sink for its load, which drew nothing with the output still near 0 V, where a 120 or 12 Ohm load draws almost nothing either. The runs at slow_hot and fast_cold were stopped part-way so that CI could finish in the same session, and have no figures (signoff/pending, powerup).
 
 | Figure (make powerup, tt, extracted core) | Limit | 120 Ohm | 12 Ohm |
 |---|---|---|---|
