@@ -226,6 +226,14 @@ CPU times are user plus system time on one thread for each run, as the converter
 | load_step, 9.5 us (s) | 689 | 658 | 895 | 909 | 682 to 815 |
 | Time points per simulated us, convert / light_load | 5,159 / 6,155 | 4,651 / 5,869 | 5,182 / 6,569 | 5,502 / 6,525 |  |
 
+The circuits as they stand now, with softstart and pgood in the top cell and the operating-point retry, were timed twice on 2026-12-25. The clean-clone .ci/run of 83b7ede took 465 CPU minutes (27,806 s user and 84 s system) and 62.2 minutes of wall time on 8 cores with nothing else running (SIGNOFF OPEN for bodrail, with the misses of signoff/pending only, and SIGNOFF PASS for core). Its per-bench times were not kept. `signoff sim signoff/bodrail.toml BENCH --corner tt` of 51ace23, with the three benches running side by side on 8 cores (extracted core), gave these times:
+
+| Bench (`signoff sim` of 51ace23, tt) | CPU (s) | Time points per simulated us |
+|---|---|---|
+| convert, 100 mA, 4.5 us, with the model | 745 | 5,173 |
+| light_load, 10 mA, 4.0 us, two first runs | 1,054 | 6,160 |
+| load_step, 9.5 us | 1,269 | not printed |
+
 With softstart and pgood in the top cell, the clean-clone .ci/run of 1081505 (2026-12-25) took 336 CPU minutes (20,127 s user and 59 s system) and 61.8 minutes of wall time, with up to six power-up runs sharing the 8 cores, and failed: the held operating point of load_step at tt and of two of its mismatch samples did not converge (design notes, held operating point). In that run convert took 717 to 838 s, light_load 623 to 790 s and load_step 1,118 to 1,436 s at the corners where they finished. The runs below are those of f17df60.
 
 The clean-clone .ci/run of f17df60 took 257 CPU minutes (15,387 s user and 49 s system) and 34.4 minutes of wall time on 8 cores, against 469 CPU minutes and 63.4 minutes for the run of 0321664, whose load_step ran 16 us (1,277 to 1,692 s a run). The converter benches take 13,082 s of it: convert 1,767 s, light_load 2,346 s and load_step 8,969 s in its 12 runs. Every converter run is still over the 4 minutes planned, and CI is over its 150 CPU minutes (signoff/pending: converter_cpu, ci_cpu). The release runs outside CI took 1,118 to 1,485 s each (load release above).
